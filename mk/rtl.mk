@@ -1,0 +1,58 @@
+# Control logic: synthesis, SPICE of kit cells, d_cosim library and the Icarus testbench
+
+PYTHON ?= python3
+NGSPICE ?= ngspice
+RTL_BUILD := build/rtl
+RTL_SOURCES := rtl/eadc_clock_gate.sv rtl/eadc_ctrl.sv
+RTL_COSIM_SOURCES := rtl/eadc_ctrl_cosim.sv $(RTL_SOURCES)
+HD_ROOT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIB = $(HD_ROOT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# Low-power, probe and isolation cells carry extra supply pins or no function we want
+HD_DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_* \
+	-dont_use sky130_fd_sc_hd__dlx* -dont_use sky130_fd_sc_hd__dlr* -dont_use sky130_fd_sc_hd__sdl*
+
+# Synthesis. The clock gates are the only latches, kept as kit dlclkp_1 instances.
+RTL_YOSYS_SCRIPT = read_liberty -lib $(HD_LIB); \
+	read_slang -D SYNTHESIS $(RTL_SOURCES) --top eadc_ctrl; \
+	hierarchy -check -top eadc_ctrl; \
+	synth -top eadc_ctrl -flatten; \
+	dfflibmap $(HD_DONT_USE) -liberty $(HD_LIB); \
+	abc $(HD_DONT_USE) -liberty $(HD_LIB); \
+	setundef -zero; \
+	hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	opt_clean -purge; \
+	check -assert; \
+	select -assert-none t:$$_DLATCH* t:sky130_fd_sc_hd__dl* t:sky130_fd_sc_hd__dlclkp_1 %d; \
+	tee -o $(RTL_BUILD)/eadc_ctrl.stat stat -liberty $(HD_LIB); \
+	write_verilog -noattr -noexpr $@
+
+.PHONY: rtl rtl-test
+
+rtl: $(RTL_BUILD)/eadc_ctrl.v $(RTL_BUILD)/eadc_ctrl.sp $(RTL_BUILD)/eadc_ctrl_cosim.so
+
+$(RTL_BUILD)/eadc_ctrl.v: $(RTL_SOURCES) mk/rtl.mk
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p $(RTL_BUILD)
+	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/yosys.log -p '$(RTL_YOSYS_SCRIPT)'
+
+$(RTL_BUILD)/eadc_ctrl.sp $(RTL_BUILD)/eadc_ctrl.cells: $(RTL_BUILD)/eadc_ctrl.v eadc/netlist.py
+	$(PYTHON) eadc/netlist.py $< -o $(RTL_BUILD)/eadc_ctrl.sp --cells $(RTL_BUILD)/eadc_ctrl.cells
+
+# vlnggen wants .v names and a folder without an inputs.h, and it exits 0 on failure
+$(RTL_BUILD)/eadc_ctrl_cosim.so: $(RTL_COSIM_SOURCES) mk/rtl.mk
+	@mkdir -p $(RTL_BUILD)/cosim
+	rm -rf $(RTL_BUILD)/cosim/* $@
+	for source in $(RTL_COSIM_SOURCES); do cp $$source $(RTL_BUILD)/cosim/$$(basename $$source .sv).v; done
+	cd $(RTL_BUILD)/cosim && $(NGSPICE) -n vlnggen -- --top-module eadc_ctrl_cosim --x-initial-edge \
+	  eadc_ctrl_cosim.v eadc_clock_gate.v eadc_ctrl.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $(RTL_BUILD)/cosim/eadc_ctrl_cosim.so || { cat $(RTL_BUILD)/cosim/vlnggen.log; echo "vlnggen built no library" >&2; exit 1; }
+	cp $(RTL_BUILD)/cosim/eadc_ctrl_cosim.so $@
+
+$(RTL_BUILD)/eadc_ctrl_tb.vvp: tb/eadc_ctrl_tb.sv $(RTL_SOURCES)
+	@mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s eadc_ctrl_tb tb/eadc_ctrl_tb.sv $(RTL_SOURCES)
+
+rtl-test: $(RTL_BUILD)/eadc_ctrl_tb.vvp
+	vvp -n $< > $(RTL_BUILD)/eadc_ctrl_tb.log; status=$$?; cat $(RTL_BUILD)/eadc_ctrl_tb.log; \
+	  tail -n 1 $(RTL_BUILD)/eadc_ctrl_tb.log | grep -Eq '^[0-9]+ passed, 0 failed$$' && exit $$status; exit 1

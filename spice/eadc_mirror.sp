@@ -1,0 +1,193 @@
+* eadc_mirror: PMOS mirror with lvt cascodes, two trimmed ramp outputs and two comparator biases
+
+* Unit cell, 0.06 uA at IREF = 1 uA
+* Four W = 1 um, L = 20 um devices in series make W/L = 1/80, so the mirror runs at gm/ID near 5.
+* With Avt = 5.86 mV um and the 17 cells' worth on at GTRIM = 7 this gives about 0.15 % sigma
+* between the two ramps. Each cell is its own mismatch draw.
+.subckt eadc_mirror_cell D G S B
+xa n1 G S B sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb n2 G n1 B sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc n3 G n2 B sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd D G n3 B sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends eadc_mirror_cell
+
+.subckt eadc_mirror VDD VSS IREF GT0 GT1 GT2 GT3 IRP IRM IBP IBM
+
+* The cascode gates sit on IREF together with the mirror gates. The lvt cascode has a threshold
+* about 0.4 V below the standard device, so the cell stacks keep 0.55 V or more of Vsd at every
+* corner and no cascode bias branch is needed. IREF sits 1.28 to 1.44 V below VDD (0.18 V at
+* ss_cold), so the source that draws IREF must work down to about 0.15 V.
+
+* Reference branch, 16 2/3 cells
+xr01 r_d IREF VDD VDD eadc_mirror_cell
+xr02 r_d IREF VDD VDD eadc_mirror_cell
+xr03 r_d IREF VDD VDD eadc_mirror_cell
+xr04 r_d IREF VDD VDD eadc_mirror_cell
+xr05 r_d IREF VDD VDD eadc_mirror_cell
+xr06 r_d IREF VDD VDD eadc_mirror_cell
+xr07 r_d IREF VDD VDD eadc_mirror_cell
+xr08 r_d IREF VDD VDD eadc_mirror_cell
+xr09 r_d IREF VDD VDD eadc_mirror_cell
+xr10 r_d IREF VDD VDD eadc_mirror_cell
+xr11 r_d IREF VDD VDD eadc_mirror_cell
+xr12 r_d IREF VDD VDD eadc_mirror_cell
+xr13 r_d IREF VDD VDD eadc_mirror_cell
+xr14 r_d IREF VDD VDD eadc_mirror_cell
+xr15 r_d IREF VDD VDD eadc_mirror_cell
+xr16 r_d IREF VDD VDD eadc_mirror_cell
+xr17a r_s1 IREF VDD VDD eadc_mirror_cell
+xr17b r_s2 IREF r_s1 VDD eadc_mirror_cell
+xr17c r_d IREF r_s2 VDD eadc_mirror_cell
+xr18a r_s3 IREF VDD VDD eadc_mirror_cell
+xr18b r_s4 IREF r_s3 VDD eadc_mirror_cell
+xr18c r_d IREF r_s4 VDD eadc_mirror_cell
+* cascode at 10 um/uA, the density of every cascode here
+xrc IREF IREF r_d VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* Ramp P base, 13 1/3 cells (0.80 uA)
+xpb01 p_base IREF VDD VDD eadc_mirror_cell
+xpb02 p_base IREF VDD VDD eadc_mirror_cell
+xpb03 p_base IREF VDD VDD eadc_mirror_cell
+xpb04 p_base IREF VDD VDD eadc_mirror_cell
+xpb05 p_base IREF VDD VDD eadc_mirror_cell
+xpb06 p_base IREF VDD VDD eadc_mirror_cell
+xpb07 p_base IREF VDD VDD eadc_mirror_cell
+xpb08 p_base IREF VDD VDD eadc_mirror_cell
+xpb09 p_base IREF VDD VDD eadc_mirror_cell
+xpb10 p_base IREF VDD VDD eadc_mirror_cell
+xpb11 p_base IREF VDD VDD eadc_mirror_cell
+xpb12 p_base IREF VDD VDD eadc_mirror_cell
+xpb13 p_base IREF VDD VDD eadc_mirror_cell
+xpb14a p_bs1 IREF VDD VDD eadc_mirror_cell
+xpb14b p_bs2 IREF p_bs1 VDD eadc_mirror_cell
+xpb14c p_base IREF p_bs2 VDD eadc_mirror_cell
+xpbc IRP IREF p_base VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* Ramp P legs, 0.03 0.06 0.12 0.24 uA
+xp0a p_s0 IREF VDD VDD eadc_mirror_cell
+xp0b p_leg0 IREF p_s0 VDD eadc_mirror_cell
+xp1 p_leg1 IREF VDD VDD eadc_mirror_cell
+xp2a p_leg2 IREF VDD VDD eadc_mirror_cell
+xp2b p_leg2 IREF VDD VDD eadc_mirror_cell
+xp3a p_leg3 IREF VDD VDD eadc_mirror_cell
+xp3b p_leg3 IREF VDD VDD eadc_mirror_cell
+xp3c p_leg3 IREF VDD VDD eadc_mirror_cell
+xp3d p_leg3 IREF VDD VDD eadc_mirror_cell
+* bit 0 cascode at the minimum width, above the common density
+xp0c p_cas0 IREF p_leg0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1c p_cas1 IREF p_leg1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xp2c p_cas2 IREF p_leg2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xp3c p_cas3 IREF p_leg3 VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+
+* Ramp P steering, off legs go to VSS
+* L = 1 um keeps the off switches below 1 pA at ff_hot.
+xp0on p_cas0 on0 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp0off p_cas0 off0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1on p_cas1 on1 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1off p_cas1 off1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2on p_cas2 on2 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2off p_cas2 off2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp3on p_cas3 on3 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp3off p_cas3 off3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Ramp M base, 13 1/3 cells (0.80 uA)
+xmb01 m_base IREF VDD VDD eadc_mirror_cell
+xmb02 m_base IREF VDD VDD eadc_mirror_cell
+xmb03 m_base IREF VDD VDD eadc_mirror_cell
+xmb04 m_base IREF VDD VDD eadc_mirror_cell
+xmb05 m_base IREF VDD VDD eadc_mirror_cell
+xmb06 m_base IREF VDD VDD eadc_mirror_cell
+xmb07 m_base IREF VDD VDD eadc_mirror_cell
+xmb08 m_base IREF VDD VDD eadc_mirror_cell
+xmb09 m_base IREF VDD VDD eadc_mirror_cell
+xmb10 m_base IREF VDD VDD eadc_mirror_cell
+xmb11 m_base IREF VDD VDD eadc_mirror_cell
+xmb12 m_base IREF VDD VDD eadc_mirror_cell
+xmb13 m_base IREF VDD VDD eadc_mirror_cell
+xmb14a m_bs1 IREF VDD VDD eadc_mirror_cell
+xmb14b m_bs2 IREF m_bs1 VDD eadc_mirror_cell
+xmb14c m_base IREF m_bs2 VDD eadc_mirror_cell
+xmbc IRM IREF m_base VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* Ramp M legs
+xm0a m_s0 IREF VDD VDD eadc_mirror_cell
+xm0b m_leg0 IREF m_s0 VDD eadc_mirror_cell
+xm1 m_leg1 IREF VDD VDD eadc_mirror_cell
+xm2a m_leg2 IREF VDD VDD eadc_mirror_cell
+xm2b m_leg2 IREF VDD VDD eadc_mirror_cell
+xm3a m_leg3 IREF VDD VDD eadc_mirror_cell
+xm3b m_leg3 IREF VDD VDD eadc_mirror_cell
+xm3c m_leg3 IREF VDD VDD eadc_mirror_cell
+xm3d m_leg3 IREF VDD VDD eadc_mirror_cell
+xm0c m_cas0 IREF m_leg0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm1c m_cas1 IREF m_leg1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm2c m_cas2 IREF m_leg2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm3c m_cas3 IREF m_leg3 VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+
+* Ramp M steering
+xm0on m_cas0 on0 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm0off m_cas0 off0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm1on m_cas1 on1 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm1off m_cas1 off1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm2on m_cas2 on2 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm2off m_cas2 off2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm3on m_cas3 on3 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm3off m_cas3 off3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Comparator biases, 0.5 uA each, untrimmed
+* A stack of four W = 8.4 um devices (8 fingers of 1.05 um) is 8.4 cells' worth.
+xbp1 bp_1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
+xbp2 bp_2 IREF bp_1 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
+xbp3 bp_3 IREF bp_2 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
+xbp4 bp_d IREF bp_3 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
+xbpc IBP IREF bp_d VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xbm1 bm_1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
+xbm2 bm_2 IREF bm_1 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
+xbm3 bm_3 IREF bm_2 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
+xbm4 bm_d IREF bm_3 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
+xbmc IBM IREF bm_d VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* GTRIM decode
+* Two inverters a bit give the true and inverted switch gates, so a GT pin sees one small input.
+* The codes are static, so L = 0.5 um is used to cut the leakage at ff_hot.
+xi0n off0 GT0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi0p off0 GT0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xj0n on0 off0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xj0p on0 off0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi1n off1 GT1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi1p off1 GT1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xj1n on1 off1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xj1p on1 off1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi2n off2 GT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi2p off2 GT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xj2n on2 off2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xj2p on2 off2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi3n off3 GT3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi3p off3 GT3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xj3n on3 off3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xj3p on3 off3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* Estimated wire loads
+* IREF runs across the whole cell array and the cascode rows.
+cw_iref IREF VSS 150f
+cw_rd r_d VSS 5f
+cw_pbase p_base VSS 10f
+cw_mbase m_base VSS 10f
+cw_pcas0 p_cas0 VSS 3f
+cw_pcas1 p_cas1 VSS 3f
+cw_pcas2 p_cas2 VSS 3f
+cw_pcas3 p_cas3 VSS 3f
+cw_mcas0 m_cas0 VSS 3f
+cw_mcas1 m_cas1 VSS 3f
+cw_mcas2 m_cas2 VSS 3f
+cw_mcas3 m_cas3 VSS 3f
+cw_on0 on0 VSS 5f
+cw_on1 on1 VSS 5f
+cw_on2 on2 VSS 5f
+cw_on3 on3 VSS 5f
+cw_off0 off0 VSS 5f
+cw_off1 off1 VSS 5f
+cw_off2 off2 VSS 5f
+cw_off3 off3 VSS 5f
+
+.ends eadc_mirror
