@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+import shutil
 import time as clock
 from pathlib import Path
 
@@ -99,7 +100,7 @@ vrstn rstn_source 0 pwl(0 0 {RELEASE_S:.9g} 0 {RELEASE_S + 1e-9:.9g} {{supply}})
 """
 
 
-def deck_text(models, netlist, edge_count, fc_hz, supply):
+def deck_text(models, netlist, edge_count, fc_hz, supply, library):
     return f"""eadc core with eadc_ctrl in d_cosim
 .include "{models}"
 .include "{netlist}"
@@ -123,12 +124,15 @@ vfc_control fc_control 0 dc 0
 afc fc_control fc_d fc_clock
 .model fc_clock d_osc cntl_array=[-1 1] freq_array=[{fc_hz:.12g} {fc_hz:.12g}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
 
-actrl [pulsem_d pulsep_d rstn_d fc_d fref_d] [rst_d dv_d sign1_d sign0_d mag3_d mag2_d mag1_d mag0_d] ctrl
-.model ctrl d_cosim simulation="./eadc_ctrl_cosim.so" delay=1e-10
+actrl [pulsem_d pulsep_d rstn_d fc_d fref_d] [rst_bar_d dv_d sign1_d sign0_d mag3_d mag2_d mag1_d mag0_d] ctrl
+.model ctrl d_cosim simulation="./{library}" delay=1e-10
 
-* logic outputs: ramp_rst through a kit buffer, the word observed
-aout [rst_d dv_d sign1_d sign0_d mag3_d mag2_d mag1_d mag0_d] [rst_logic dv sign1 sign0 mag3 mag2 mag1 mag0] to_analog
-xrst rst_logic 0 0 VDD VDD rst sky130_fd_sc_hd__buf_2
+* logic outputs
+* ramp_rst leaves the logic inverted and is driven by a kit inverter, so the ramps are held in reset
+* at the operating point, as after power-up
+arst [rst_bar_d] [rst_bar_logic] to_analog
+aout [dv_d sign1_d sign0_d mag3_d mag2_d mag1_d mag0_d] [dv sign1 sign0 mag3 mag2 mag1 mag0] to_analog
+xrst rst_bar_logic 0 0 VDD VDD rst sky130_fd_sc_hd__inv_2
 {chr(10).join(f"rload_{node} {node} 0 1meg" for node in ["dv", *WORD_NODES])}
 
 .model to_digital adc_bridge in_low={{supply/2}} in_high={{supply/2}} rise_delay=1e-12 fall_delay=1e-12
@@ -251,15 +255,18 @@ def core_bench(folder, conversions, fc_hz=FC_HZ):
     folder.mkdir(parents=True, exist_ok=True)
     if not COSIM_LIBRARY.exists():
         raise SimulationError(f"{COSIM_LIBRARY} is missing: run make first")
-    link = folder / "eadc_ctrl_cosim.so"
-    link.unlink(missing_ok=True)
-    link.symlink_to(COSIM_LIBRARY)
     edge_count = 4 * conversions + 16
     models, netlist = corner_header(folder), os.environ["SIGNOFF_NETLIST"]
+    loads = []
 
     def write_deck(supply):
-        deck = folder / f"core_{supply:g}V.sp"
-        deck.write_text(deck_text(models, netlist, edge_count, fc_hz, supply))
+        # The Verilator shim keeps its last outputs in static memory, and a later circuit would see no
+        # event for an output that starts where the old one stopped. A fresh copy loads fresh statics.
+        library = folder / f"eadc_ctrl_cosim_{len(loads)}.so"
+        shutil.copyfile(COSIM_LIBRARY, library)
+        deck = folder / f"core_{len(loads)}.sp"
+        deck.write_text(deck_text(models, netlist, edge_count, fc_hz, supply, library.name))
+        loads.append(deck)
         return deck
 
     return ConversionBench(folder, write_deck, edge_count)

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import measure
-from .core_bench import FC_HZ, ROOT, WORD_NODES, ConversionBench, corner_header, sources
+from .core_bench import FC_HZ, RELEASE_S, ROOT, WORD_NODES, ConversionBench, corner_header, sources
 from .trim import VREF
 
 PARTS = 4
@@ -16,8 +16,10 @@ CODES_PER_PART = 4
 LOGIC_NETLIST = ROOT / "build/rtl/eadc_ctrl.sp"
 # Nominal codes: the schematic at tt needs no offset trim, and GTRIM 7 sits nearest 0.5 V/us.
 OTRIM, GTRIM = 0, 7
-IDLE_WINDOW_S = (0.2e-6, 0.6e-6)
-FC_LEAD_S = 300e-9
+IDLE_WINDOW_S = (0.2e-6, RELEASE_S)
+# The ramps are released on FC, so FC must run before the first FS rising edge, which the logic
+# puts at the third FREF rising edge after RST_N is released
+FC_START_S = 2.7e-6
 
 
 def deck_text(models, netlist, edge_count, supply):
@@ -35,8 +37,8 @@ def deck_text(models, netlist, edge_count, supply):
 
 vbench VDDB 0 dc {{supply}}
 {sources(edge_count, driver_supply="VDDB")}
-* FC through two inverters, held low until the bench starts it before the first measured conversion
-vfc fc_source 0 pulse(0 {{supply}} 1 50p 50p {half - 50e-12:.6g} {2 * half:.9g})
+* FC through two inverters, held low through the idle window
+vfc fc_source 0 pulse(0 {{supply}} {FC_START_S:.9g} 50p 50p {half - 50e-12:.6g} {2 * half:.9g})
 xfc1 fc_source 0 0 VDDB VDDB fc_bar sky130_fd_sc_hd__inv_2
 xfc2 fc_bar 0 0 VDDB VDDB fc sky130_fd_sc_hd__inv_2
 xrstn rstn_source 0 0 VDDB VDDB rstn_bar sky130_fd_sc_hd__inv_1
@@ -55,11 +57,6 @@ class SupplyBench(ConversionBench):
     reset_node = "xtop.ramp_rst"
     step_s = 1e-9
     lead_in_s = 3.5e-6
-
-    def lead_in_done(self):
-        half = 0.5 / FC_HZ
-        start = self.edges[self.fs_index] - FC_LEAD_S
-        self.session.command(f"alter @vfc[pulse] = [ 0 {self.vdd} {start:.12g} 50p 50p {half - 50e-12:.6g} {2 * half:.9g} ]")
 
 
 def codes(part):

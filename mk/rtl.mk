@@ -8,7 +8,7 @@ RTL_COSIM_SOURCES := rtl/eadc_ctrl_cosim.sv $(RTL_SOURCES)
 HD_ROOT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIB = $(HD_ROOT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-# Low-power, probe and isolation cells carry extra supply pins or no function we want
+# Low-power and probe cells carry extra supply pins, and no latch but the clock gate is wanted
 HD_DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_* \
 	-dont_use sky130_fd_sc_hd__dlx* -dont_use sky130_fd_sc_hd__dlr* -dont_use sky130_fd_sc_hd__sdl*
 
@@ -36,10 +36,12 @@ $(RTL_BUILD)/eadc_ctrl.v: $(RTL_SOURCES) mk/rtl.mk
 	@mkdir -p $(RTL_BUILD)
 	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/yosys.log -p '$(RTL_YOSYS_SCRIPT)'
 
-$(RTL_BUILD)/eadc_ctrl.sp $(RTL_BUILD)/eadc_ctrl.cells: $(RTL_BUILD)/eadc_ctrl.v eadc/netlist.py
+$(RTL_BUILD)/eadc_ctrl.sp: $(RTL_BUILD)/eadc_ctrl.v eadc/netlist.py
 	$(PYTHON) eadc/netlist.py $< -o $(RTL_BUILD)/eadc_ctrl.sp --cells $(RTL_BUILD)/eadc_ctrl.cells
 
-# vlnggen wants .v names and a folder without an inputs.h, and it exits 0 on failure
+# vlnggen wants .v names and a folder without an inputs.h, and it exits 0 on failure.
+# Verilator starts every variable at a value with no edge, so --x-initial-edge is passed to let
+# the asynchronous sets and resets act at start-up as they do in Icarus.
 $(RTL_BUILD)/eadc_ctrl_cosim.so: $(RTL_COSIM_SOURCES) mk/rtl.mk
 	@mkdir -p $(RTL_BUILD)/cosim
 	rm -rf $(RTL_BUILD)/cosim/* $@

@@ -4,13 +4,19 @@ module eadc_ctrl_cosim (
     output logic [7:0] dout
 );
 
+  logic ramp_reset;
+
+  // ramp_rst leaves inverted, so that the output node's starting value of 0 at the operating
+  // point reads as reset and the ramps start discharged
+  assign dout[7] = ~ramp_reset;
+
   eadc_ctrl ctrl (
       .FREF(din[0]),
       .FC(din[1]),
       .RST_N(din[2]),
       .PULSEP(din[3]),
       .PULSEM(din[4]),
-      .RAMP_RST(dout[7]),
+      .RAMP_RST(ramp_reset),
       .DV(dout[6]),
       .SIGN(dout[5:4]),
       .MAG(dout[3:0])

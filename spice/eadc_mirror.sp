@@ -3,12 +3,13 @@
 * Unit cell, 0.06 uA at IREF = 1 uA
 * Four W = 1 um, L = 20 um devices in series make W/L = 1/80, so the mirror runs at gm/ID near 5.
 * With Avt = 5.86 mV um and the 17 cells' worth on at GTRIM = 7 this gives about 0.15 % sigma
-* between the two ramps. Each cell is its own mismatch draw.
-.subckt eadc_mirror_cell D G S B
-xa n1 G S B sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb n2 G n1 B sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc n3 G n2 B sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd D G n3 B sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* between the two ramps. Parallel cells of one branch are written as one wider cell, the same
+* gate area in one mismatch draw, which simulates about three times faster. The layout draws units.
+.subckt eadc_mirror_cell D G S B units=1
+xa n1 G S B sky130_fd_pr__pfet_01v8 w={units} l=20 nf={units} ad={0.29*units} as={0.29*units} pd={2*units+0.58} ps={2*units+0.58}
+xb n2 G n1 B sky130_fd_pr__pfet_01v8 w={units} l=20 nf={units} ad={0.29*units} as={0.29*units} pd={2*units+0.58} ps={2*units+0.58}
+xc n3 G n2 B sky130_fd_pr__pfet_01v8 w={units} l=20 nf={units} ad={0.29*units} as={0.29*units} pd={2*units+0.58} ps={2*units+0.58}
+xd D G n3 B sky130_fd_pr__pfet_01v8 w={units} l=20 nf={units} ad={0.29*units} as={0.29*units} pd={2*units+0.58} ps={2*units+0.58}
 .ends eadc_mirror_cell
 
 .subckt eadc_mirror VDD VSS IREF GT0 GT1 GT2 GT3 IRP IRM IBP IBM
@@ -19,22 +20,7 @@ xd D G n3 B sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ss_cold), so the source that draws IREF must work down to about 0.15 V.
 
 * Reference branch, 16 2/3 cells
-xr01 r_d IREF VDD VDD eadc_mirror_cell
-xr02 r_d IREF VDD VDD eadc_mirror_cell
-xr03 r_d IREF VDD VDD eadc_mirror_cell
-xr04 r_d IREF VDD VDD eadc_mirror_cell
-xr05 r_d IREF VDD VDD eadc_mirror_cell
-xr06 r_d IREF VDD VDD eadc_mirror_cell
-xr07 r_d IREF VDD VDD eadc_mirror_cell
-xr08 r_d IREF VDD VDD eadc_mirror_cell
-xr09 r_d IREF VDD VDD eadc_mirror_cell
-xr10 r_d IREF VDD VDD eadc_mirror_cell
-xr11 r_d IREF VDD VDD eadc_mirror_cell
-xr12 r_d IREF VDD VDD eadc_mirror_cell
-xr13 r_d IREF VDD VDD eadc_mirror_cell
-xr14 r_d IREF VDD VDD eadc_mirror_cell
-xr15 r_d IREF VDD VDD eadc_mirror_cell
-xr16 r_d IREF VDD VDD eadc_mirror_cell
+xr r_d IREF VDD VDD eadc_mirror_cell units=16
 xr17a r_s1 IREF VDD VDD eadc_mirror_cell
 xr17b r_s2 IREF r_s1 VDD eadc_mirror_cell
 xr17c r_d IREF r_s2 VDD eadc_mirror_cell
@@ -45,19 +31,7 @@ xr18c r_d IREF r_s4 VDD eadc_mirror_cell
 xrc IREF IREF r_d VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * Ramp P base, 13 1/3 cells (0.80 uA)
-xpb01 p_base IREF VDD VDD eadc_mirror_cell
-xpb02 p_base IREF VDD VDD eadc_mirror_cell
-xpb03 p_base IREF VDD VDD eadc_mirror_cell
-xpb04 p_base IREF VDD VDD eadc_mirror_cell
-xpb05 p_base IREF VDD VDD eadc_mirror_cell
-xpb06 p_base IREF VDD VDD eadc_mirror_cell
-xpb07 p_base IREF VDD VDD eadc_mirror_cell
-xpb08 p_base IREF VDD VDD eadc_mirror_cell
-xpb09 p_base IREF VDD VDD eadc_mirror_cell
-xpb10 p_base IREF VDD VDD eadc_mirror_cell
-xpb11 p_base IREF VDD VDD eadc_mirror_cell
-xpb12 p_base IREF VDD VDD eadc_mirror_cell
-xpb13 p_base IREF VDD VDD eadc_mirror_cell
+xpb p_base IREF VDD VDD eadc_mirror_cell units=13
 xpb14a p_bs1 IREF VDD VDD eadc_mirror_cell
 xpb14b p_bs2 IREF p_bs1 VDD eadc_mirror_cell
 xpb14c p_base IREF p_bs2 VDD eadc_mirror_cell
@@ -67,12 +41,8 @@ xpbc IRP IREF p_base VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=
 xp0a p_s0 IREF VDD VDD eadc_mirror_cell
 xp0b p_leg0 IREF p_s0 VDD eadc_mirror_cell
 xp1 p_leg1 IREF VDD VDD eadc_mirror_cell
-xp2a p_leg2 IREF VDD VDD eadc_mirror_cell
-xp2b p_leg2 IREF VDD VDD eadc_mirror_cell
-xp3a p_leg3 IREF VDD VDD eadc_mirror_cell
-xp3b p_leg3 IREF VDD VDD eadc_mirror_cell
-xp3c p_leg3 IREF VDD VDD eadc_mirror_cell
-xp3d p_leg3 IREF VDD VDD eadc_mirror_cell
+xp2 p_leg2 IREF VDD VDD eadc_mirror_cell units=2
+xp3 p_leg3 IREF VDD VDD eadc_mirror_cell units=4
 * bit 0 cascode at the minimum width, above the common density
 xp0c p_cas0 IREF p_leg0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp1c p_cas1 IREF p_leg1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -91,19 +61,7 @@ xp3on p_cas3 on3 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd
 xp3off p_cas3 off3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Ramp M base, 13 1/3 cells (0.80 uA)
-xmb01 m_base IREF VDD VDD eadc_mirror_cell
-xmb02 m_base IREF VDD VDD eadc_mirror_cell
-xmb03 m_base IREF VDD VDD eadc_mirror_cell
-xmb04 m_base IREF VDD VDD eadc_mirror_cell
-xmb05 m_base IREF VDD VDD eadc_mirror_cell
-xmb06 m_base IREF VDD VDD eadc_mirror_cell
-xmb07 m_base IREF VDD VDD eadc_mirror_cell
-xmb08 m_base IREF VDD VDD eadc_mirror_cell
-xmb09 m_base IREF VDD VDD eadc_mirror_cell
-xmb10 m_base IREF VDD VDD eadc_mirror_cell
-xmb11 m_base IREF VDD VDD eadc_mirror_cell
-xmb12 m_base IREF VDD VDD eadc_mirror_cell
-xmb13 m_base IREF VDD VDD eadc_mirror_cell
+xmb m_base IREF VDD VDD eadc_mirror_cell units=13
 xmb14a m_bs1 IREF VDD VDD eadc_mirror_cell
 xmb14b m_bs2 IREF m_bs1 VDD eadc_mirror_cell
 xmb14c m_base IREF m_bs2 VDD eadc_mirror_cell
@@ -113,12 +71,8 @@ xmbc IRM IREF m_base VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=
 xm0a m_s0 IREF VDD VDD eadc_mirror_cell
 xm0b m_leg0 IREF m_s0 VDD eadc_mirror_cell
 xm1 m_leg1 IREF VDD VDD eadc_mirror_cell
-xm2a m_leg2 IREF VDD VDD eadc_mirror_cell
-xm2b m_leg2 IREF VDD VDD eadc_mirror_cell
-xm3a m_leg3 IREF VDD VDD eadc_mirror_cell
-xm3b m_leg3 IREF VDD VDD eadc_mirror_cell
-xm3c m_leg3 IREF VDD VDD eadc_mirror_cell
-xm3d m_leg3 IREF VDD VDD eadc_mirror_cell
+xm2 m_leg2 IREF VDD VDD eadc_mirror_cell units=2
+xm3 m_leg3 IREF VDD VDD eadc_mirror_cell units=4
 xm0c m_cas0 IREF m_leg0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm1c m_cas1 IREF m_leg1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xm2c m_cas2 IREF m_leg2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98

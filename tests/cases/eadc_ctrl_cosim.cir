@@ -12,18 +12,18 @@ afc control fc fc_clock
 astimulus [rst_n pulsep pulsem] stimulus
 .model stimulus d_source(input_file="tests/cases/eadc_ctrl_cosim.stim")
 
-adut [pulsem pulsep rst_n fc fref] [ramp_rst dv sign1 sign0 mag3 mag2 mag1 mag0] dut
+adut [pulsem pulsep rst_n fc fref] [ramp_rst_n dv sign1 sign0 mag3 mag2 mag1 mag0] dut
 .model dut d_cosim simulation="build/rtl/eadc_ctrl_cosim.so"
 
-abridge [ramp_rst dv sign1 sign0 mag3 mag2 mag1 mag0]
-+ [a_ramp_rst a_dv a_sign1 a_sign0 a_mag3 a_mag2 a_mag1 a_mag0] bridge
+abridge [ramp_rst_n dv sign1 sign0 mag3 mag2 mag1 mag0]
++ [a_ramp_rst_n a_dv a_sign1 a_sign0 a_mag3 a_mag2 a_mag1 a_mag0] bridge
 .model bridge dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
 
 .control
 tran 1n 5u
-meas tran ramp_release when v(a_ramp_rst)=0.5 fall=1 td=200n
+meas tran ramp_release when v(a_ramp_rst_n)=0.5 rise=1 td=200n
 meas tran dv_rise when v(a_dv)=0.5 rise=1 td=200n
-meas tran ramp_high find v(a_ramp_rst) at=3.6u
+meas tran ramp_low find v(a_ramp_rst_n) at=3.6u
 meas tran dv_late find v(a_dv) at=4.6u
 meas tran s1 find v(a_sign1) at=4.6u
 meas tran s0 find v(a_sign0) at=4.6u
@@ -31,6 +31,7 @@ meas tran m3 find v(a_mag3) at=4.6u
 meas tran m2 find v(a_mag2) at=4.6u
 meas tran m1 find v(a_mag1) at=4.6u
 meas tran m0 find v(a_mag0) at=4.6u
+let ramp_high = 1 - ramp_low
 let mag = 8 * m3 + 4 * m2 + 2 * m1 + m0
 let sign = 2 * s1 + s0
 let release_ns = ramp_release * 1e9
