@@ -150,6 +150,8 @@ class ConversionBench:
     reset_node = "rst"
     step_s = 5e-9
     lead_in_s = 4.5e-6
+    # measure the conversion that the lead-in has just begun, with the inputs given to start
+    first_in_lead_in = False
 
     def __init__(self, folder, write_deck, edge_count):
         self.folder = Path(folder)
@@ -178,7 +180,7 @@ class ConversionBench:
 
     # transients
 
-    def start(self, vdd, temp, short_plan=False):
+    def start(self, vdd, temp, short_plan=False, inputs=(0.3, 0.3)):
         """Begin a transient at this supply and temperature, held in reset until RST_N is released.
         The circuit is read in again for each transient, because d_cosim keeps its logic state across
         ngspice's reset. The same deck and seed draw the same mismatch sample."""
@@ -190,7 +192,7 @@ class ConversionBench:
         self.session.command(f"option temp={temp:.6g}")
         self.session.command(f"alter vfselect dc={1 if short_plan else 0}")
         self.set_trim(**self.codes)
-        self.set_inputs(0.3, 0.3)
+        self.set_inputs(*inputs)
         self.session.new_transient()
         self.edges = fref_edges(self.edge_count, short_plan)
         self._run(RELEASE_S + self.lead_in_s)
@@ -199,12 +201,9 @@ class ConversionBench:
         if not falls:
             raise SimulationError("ramp_rst never fell after RST_N was released")
         self.fs_index = max(index for index, edge in enumerate(self.edges) if edge < falls[-1])
-        while self.edges[self.fs_index] < self.session.stopped_at + SETTLE_S:
-            self.fs_index += 4
-        self.lead_in_done()
-
-    def lead_in_done(self):
-        pass
+        if not self.first_in_lead_in:
+            while self.edges[self.fs_index] < self.session.stopped_at + SETTLE_S:
+                self.fs_index += 4
 
     def _run(self, until):
         used = clock.process_time()
@@ -214,10 +213,13 @@ class ConversionBench:
 
     def convert(self, vinp, vinm):
         """One conversion of the inputs at the next FS rising edge. The word is read just before the next one."""
-        self.set_inputs(vinp, vinm)
         start, fall, following = (self.edges[self.fs_index + step] for step in (0, 2, 4))
         if following > self.edges[-1]:
             raise SimulationError("the FREF plan has no more conversions")
+        if self.session.stopped_at < start:
+            self.set_inputs(vinp, vinm)
+        elif (vinp, vinm) != self.inputs:
+            raise SimulationError("a conversion under way can't take new inputs")
         self._run(following - SETTLE_S)
         self._check_data_valid(start)
         pulses = {name: measure.first_crossing(self.time, self.session.vector(name), self.vdd / 2, start, fall + 5e-9)

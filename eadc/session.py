@@ -4,6 +4,7 @@ import ctypes
 import os
 import re
 import shutil
+import time
 from pathlib import Path
 
 import numpy as np
@@ -39,7 +40,7 @@ class Session:
     def __init__(self, log_path):
         folder = _library_path()
         self.log = open(log_path, "w")
-        self.failures, self.exited, self.stopped_at = [], False, None
+        self.failures, self.exited, self.stopped_at, self.status_logged = [], False, None, 0.0
         self.lib = ctypes.CDLL(str(folder / "libngspice.so"))
         printf = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
         status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -48,7 +49,7 @@ class Session:
         init = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
         running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
         # ctypes drops a callback that nothing refers to, and ngspice then calls freed memory.
-        self._callbacks = [printf(self._printed), status(lambda *_: 0), leave(self._exit), data(lambda *_: 0),
+        self._callbacks = [printf(self._printed), status(self._status), leave(self._exit), data(lambda *_: 0),
                            init(lambda *_: 0), running(lambda *_: 0)]
         if self.lib.ngSpice_Init(*self._callbacks, None) != 0:
             raise SimulationError("ngSpice_Init failed")
@@ -63,6 +64,14 @@ class Session:
         self.log.write(line + "\n")
         if FAILURE.search(line) and "measure" not in line.lower():
             self.failures.append(line.strip())
+        return 0
+
+    def _status(self, text, _id, _user):
+        now = time.monotonic()
+        if now - self.status_logged > 30:
+            self.log.write(f"status: {text.decode(errors='replace')}\n")
+            self.log.flush()
+            self.status_logged = now
         return 0
 
     def _exit(self, status, _unload, _quit, _id, _user):

@@ -1,5 +1,8 @@
 """Supply bench: the whole macro on transistors, logic as C-extracted kit cells, one conversion per
-magnitude code with signs alternating, split over four ngspice processes."""
+magnitude code with signs alternating, split over eight ngspice processes.
+
+This bench runs at ngspice's default reltol of 1e-3 with device bypass, which halves its run time. The pulse-former
+latch error seen at that tolerance came with 5 ns time steps, and FC keeps the steps here below 1 ns."""
 
 import json
 import os
@@ -11,15 +14,16 @@ from . import measure
 from .core_bench import FC_HZ, RELEASE_S, ROOT, WORD_NODES, ConversionBench, corner_header, sources
 from .trim import VREF
 
-PARTS = 4
-CODES_PER_PART = 4
+PARTS = 8
+CODES_PER_PART = 2
 LOGIC_NETLIST = ROOT / "build/rtl/eadc_ctrl.sp"
 # Nominal codes: the schematic at tt needs no offset trim, and GTRIM 7 sits nearest 0.5 V/us.
 OTRIM, GTRIM = 0, 7
 IDLE_WINDOW_S = (0.2e-6, RELEASE_S)
 # The ramps are released on FC, so FC must run before the first FS rising edge, which the logic
-# puts at the third FREF rising edge after RST_N is released
-FC_START_S = 2.7e-6
+# puts at the third FREF rising edge after RST_N is released (3.25 us). FC starts shortly before it
+# because a 200 MHz clock costs most of this bench's run time.
+FC_START_S = 3.1e-6
 
 
 def deck_text(models, netlist, edge_count, supply):
@@ -33,7 +37,7 @@ def deck_text(models, netlist, edge_count, supply):
 .include "{ROOT}/spice/eadc_top.sp"
 .include "{LOGIC_NETLIST}"
 .param supply={supply:.6g}
-.option temp=27
+.option temp=27 reltol=1e-3 bypass=1
 
 vbench VDDB 0 dc {{supply}}
 {sources(edge_count, driver_supply="VDDB")}
@@ -56,11 +60,12 @@ class SupplyBench(ConversionBench):
     pulse_nodes = ("xtop.pulsep", "xtop.pulsem")
     reset_node = "xtop.ramp_rst"
     step_s = 1e-9
-    lead_in_s = 3.5e-6
+    lead_in_s = 2.6e-6
+    first_in_lead_in = True
 
 
 def codes(part):
-    """Code centres of magnitudes 4 part to 4 part + 3, VINP above VINM for even magnitudes."""
+    """Code centres of this part's magnitudes, VINP above VINM for even magnitudes."""
     return [(magnitude + 0.5) * measure.LSB_MV * (1 if magnitude % 2 == 0 else -1)
             for magnitude in range(part * CODES_PER_PART, (part + 1) * CODES_PER_PART)]
 
@@ -78,7 +83,8 @@ def run_part(part):
 
     bench = SupplyBench(folder, write_deck, edge_count)
     bench.codes = {"otrim": OTRIM, "gtrim": GTRIM}
-    bench.start(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    first = VREF + codes(part)[0] / 1000
+    bench.start(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), inputs=(first, VREF))
     time, current = bench.time, -bench.session.vector("i(vsupply)")
     idle = measure.average(time, current, *IDLE_WINDOW_S)
     for difference in codes(part):

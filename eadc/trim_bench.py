@@ -18,6 +18,8 @@ def trimmed_bench(conversions):
     bench.codes = dict(trim.UNTRIMMED)
     bench.start(TRIM_VDD, TRIM_TEMP)
     untrimmed = trim.offset_mv(bench)
+    # logged before the search, so a failed trim still shows how far off the sample was
+    print(f"# untrimmed offset {untrimmed:.3f} mV", flush=True)
     codes = trim.run(bench)
     return bench, untrimmed, codes
 
