@@ -14,7 +14,8 @@ SUBCKT = (".subckt eadc_ctrl VDD VSS FREF FC RST_N PULSEP PULSEM RAMP_RST DV "
 
 
 def make(target):
-    return subprocess.run(["make", "-f", "mk/rtl.mk", target], cwd=ROOT,
+    # under a parent make, a sub-make adds directory lines after the testbench summary
+    return subprocess.run(["make", "--no-print-directory", "-f", "mk/rtl.mk", target], cwd=ROOT,
                           capture_output=True, text=True, timeout=600)
 
 

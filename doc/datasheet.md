@@ -25,7 +25,21 @@ The trim codes are set by the production procedure at 27 C and 1.8 V and then he
 
 ## Characteristics
 
-DATASHEET_TABLE
+Trimmed at 27 C and 1.8 V, then held at each corner's supply and temperature (convert and trim benches, schematic, nominal devices unless a sample count is given).
+
+| Parameter | tt (1.8 V, 27 C) | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 85 C) | Limit |
+|---|---|---|---|---|
+| Codes wrong in the convert series (22 conversions with over-range and short-FS cases) | 0 | 0 | 0 | 0 |
+| LSB, 10 ns dV / d(dT) between -67.5 and +67.5 mV | 4.80 mV | 4.83 mV | 4.90 mV | 4.75 to 5.25 mV |
+| Last comparator edge after FS rises, +80 mV | 877 ns | 876 ns | 862 ns | 900 ns |
+| GTRIM chosen by the trim | 4 | 8 | | |
+| Offset after trim, nominal device | -0.006 mV | -0.005 mV | | +/-2 mV |
+| Untrimmed offset over 10 samples | -8.9 to +6.9 mV in the 5 that trim, beyond +/-9.5 mV in the others | | | stretch: 3 mV sigma |
+| Offset after trim, the 5 samples that trim | 0.04 to 0.32 mV | | | +/-2 mV |
+| Supply current over 16 conversions, every magnitude once | SUPPLY_IDD | | | 40 uA |
+| Supply current held in reset, FC stopped | SUPPLY_IDLE | | | |
+
+Half the mismatch samples cannot be trimmed, because the comparator's untrimmed offset (about 7 mV sigma) is far over the 2.3 mV budget and beyond the OTRIM range. Offset after trim is therefore not yet met over the mismatch run.
 
 ## Block figures
 
