@@ -31,12 +31,12 @@ Every figure is from the schematic (junction areas and estimated wire loads; the
 | offset_trimmed_mv, 10 samples | +/-2 | 5 of 10 fail the trim | | | trim | pending: untrimmed offset beyond the trim range |
 | offset_held_mv, 10 samples | +/-3 | 5 trimmed samples within 0.32 mV | | | trim | pending with the trim |
 | offset_untrimmed_mv sigma (stretch) | at most 3 | about 7 | | | trim | not met |
-| conversion_every_code (code_errors) | 0 | SUPPLY_ERRORS | | | supply | SUPPLY_STATUS |
-| supply_current idd_ua | at most 40 | SUPPLY_IDD | | | supply | SUPPLY_IDD_STATUS |
+| conversion_every_code (code_errors) | 0 | 2 (22.5 and -27.5 mV read two steps high) | | | supply | pending: cause not found yet |
+| supply_current idd_ua | at most 40 | 34.8 | | | supply | 34.8_STATUS |
 | dnl, missing_codes, model_agreement | | | | | model, agree | pending: the model is not built yet |
 | logic_bench, logic_reset, flow rows | | | | | logic, flow | pending: not built yet |
 
-CPU seconds per conversion: about 4.3 to 4.8 for the core with the logic in d_cosim (convert at ss_cold and ff_hot, one ngspice thread), and SUPPLY_CPU for the whole circuit with the logic as C-extracted kit cells (supply). The production trim uses 28 conversions.
+CPU seconds per conversion: about 4.3 to 4.8 for the core with the logic in d_cosim (convert at ss_cold and ff_hot, one ngspice thread), and about 680 for the whole circuit with the logic as C-extracted kit cells (supply). The production trim uses 28 conversions.
 
 ## Running it
 
