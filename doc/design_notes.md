@@ -34,3 +34,8 @@ Each entry is a failure met while building the converter, with its cause and the
 - **Ramp slope drifted 11 % over the first conversions.** The logic's outputs start at 0 at the operating point, so the ramps were not in reset there and sat at VDD with the mirror in triode. Discharging them at t = 0 kicked the IREF gate line, which recovers over tens of us through its large gate area. ramp_rst now leaves the d_cosim wrapper inverted and is driven by a kit inverter, so the operating point holds the ramps in reset.
 - **Pulse formers set a few ns before their comparator.** At ngspice's default reltol of 1e-3 the transient accepted a Newton solution on the other side of the pulse former's latch. reltol = 1e-4 with Gear integration (signoff's `spice.options`) removed it, at about 20 % more run time.
 - **The supply bench never saw a ramp release.** The logic releases the ramps on FC, and the bench held FC low through the lead-in. FC now starts before the first FS rising edge.
+
+## Open
+
+- **Two codes two steps high with the logic as kit cells.** The supply bench at tt read +22.5 mV as 6 and -27.5 mV as 7, both in one of its eight processes, while the same logic in d_cosim converts every case of the convert series at all three corners. The cause has not been found yet. It is on the pending list as conversion_every_code.
+- **Untrimmed offset of about 7 mV sigma.** Half the mismatch samples at tt lie beyond the +/-9.5 mV OTRIM range, against a budget of 2.3 mV sigma. The input pair alone gives about 0.5 mV, so the load diodes, floor-current sources, second-stage mirror and degeneration resistors must be budgeted and enlarged. It is on the pending list as offset_trimmed and offset_held.
