@@ -149,7 +149,7 @@ belongs to a part not yet built is named as such and is on the pending list.
        whole node.
      - benches/comp_delay.sp prints the ramp load. convert.lsb_mv and last_edge_ns at ss_cold.
        trim.offset_untrimmed_mv over the samples.
-       Run: comp_delay ramp load 158 fF at tt. The untrimmed offset is about 7 mV sigma, over the 2.3 mV budget (pending).
+       Run: comp_delay ramp load 158 fF at tt. The untrimmed offset is about 11 mV sigma, over the 2.3 mV budget (pending).
    * - R18
      - An over-range conversion (VINP at 0.55 V) leaves the detector's UP flop set, because only the VINM
        edge arrives. After the clear UP alone sets "VINM first", and every later conversion below VINM

@@ -28,15 +28,15 @@ Every figure is from the schematic (junction areas and estimated wire loads; the
 | lsb_mv after gain trim | 4.75 to 5.25 | 4.80 | 4.83 | 4.90 | convert | met |
 | last_edge_ns at +80 mV | at most 900 | 877 | 876 | 862 | convert | met |
 | offset_trimmed_mv, nominal device | +/-2 | -0.006 | -0.005 | | trim --samples 0 | met on the nominal device |
-| offset_trimmed_mv, 10 samples | +/-2 | 5 of 10 fail the trim | | | trim | pending: untrimmed offset beyond the trim range |
-| offset_held_mv, 10 samples | +/-3 | 5 trimmed samples within 0.32 mV | | | trim | pending with the trim |
-| offset_untrimmed_mv sigma (stretch) | at most 3 | about 7 | | | trim | not met |
+| offset_trimmed_mv, 10 samples | +/-2 | 5 of 10 fail the trim | 5 of 10 fail | 7 of 10 fail | trim | pending: untrimmed offset beyond the trim range |
+| offset_held_mv, 10 samples | +/-3 | 5 trimmed samples within 0.32 mV | 5 within 0.77 mV | 3 within 1.09 mV | trim | pending with the trim |
+| offset_untrimmed_mv sigma (stretch) | at most 3 | about 11 | | | trim | not met |
 | conversion_every_code (code_errors) | 0 | 2 (22.5 and -27.5 mV read two steps high) | | | supply | pending: cause not found yet |
 | supply_current idd_ua | at most 40 | 34.8 | | | supply | 34.8_STATUS |
 | dnl, missing_codes, model_agreement | | | | | model, agree | pending: the model is not built yet |
 | logic_bench, logic_reset, flow rows | | | | | logic, flow | pending: not built yet |
 
-CPU seconds per conversion: about 4.3 to 4.8 for the core with the logic in d_cosim (convert at ss_cold and ff_hot, one ngspice thread), and about 680 for the whole circuit with the logic as C-extracted kit cells (supply). The production trim uses 28 conversions.
+CPU seconds per conversion: about 4.3 to 4.8 for the core with the logic in d_cosim (convert at ss_cold and ff_hot, one ngspice thread), and about 680 for the whole circuit with the logic as C-extracted kit cells (supply). The production trim uses 28 conversions. The last CI run (`bash .ci/run` on a clean clone) took 38.5 minutes on 8 cores and 292 CPU-minutes, most of them in the supply bench.
 
 ## Running it
 

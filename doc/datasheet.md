@@ -34,12 +34,12 @@ Trimmed at 27 C and 1.8 V, then held at each corner's supply and temperature (co
 | Last comparator edge after FS rises, +80 mV | 877 ns | 876 ns | 862 ns | 900 ns |
 | GTRIM chosen by the trim | 4 | 8 | | |
 | Offset after trim, nominal device | -0.006 mV | -0.005 mV | | +/-2 mV |
-| Untrimmed offset over 10 samples | -8.9 to +6.9 mV in the 5 that trim, beyond +/-9.5 mV in the others | | | stretch: 3 mV sigma |
-| Offset after trim, the 5 samples that trim | 0.04 to 0.32 mV | | | +/-2 mV |
+| Untrimmed offset over 10 samples | 4 to 17 mV in magnitude, about 11 mV sigma | same samples | same samples | stretch: 3 mV sigma |
+| Offset after trim, the samples that trim | 0.04 to 0.32 mV (5 of 10) | 0.003 to 0.30 mV, held -0.77 to 0.35 mV (5 of 10) | 0.14 to 0.28 mV, held -0.22 to 1.09 mV (3 of 10) | +/-2 mV, held +/-3 mV |
 | Supply current over 16 conversions, every magnitude once | 34.8 uA (supply) | | | 40 uA |
 | Supply current held in reset, FC stopped | 10.5 uA (supply) | | | |
 
-Half the mismatch samples cannot be trimmed, because the comparator's untrimmed offset (about 7 mV sigma) is far over the 2.3 mV budget and beyond the OTRIM range. Offset after trim is therefore not yet met over the mismatch run.
+Half the mismatch samples cannot be trimmed, because the comparator's untrimmed offset (about 11 mV sigma) is far over the 2.3 mV budget and beyond the OTRIM range. At ff_hot two more samples stop with GTRIM at 0, because the ff process with cap low needs the lowest gain codes. Offset after trim is therefore not yet met over the mismatch run.
 
 ![Trimmed transfer](transfer.png)
 

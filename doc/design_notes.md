@@ -38,4 +38,4 @@ Each entry is a failure met while building the converter, with its cause and the
 ## Open
 
 - **Two codes two steps high with the logic as kit cells.** The supply bench at tt read +22.5 mV as 6 and -27.5 mV as 7, both in one of its eight processes, while the same logic in d_cosim converts every case of the convert series at all three corners. The cause has not been found yet. It is on the pending list as conversion_every_code.
-- **Untrimmed offset of about 7 mV sigma.** Half the mismatch samples at tt lie beyond the +/-9.5 mV OTRIM range, against a budget of 2.3 mV sigma. The input pair alone gives about 0.5 mV, so the load diodes, floor-current sources, second-stage mirror and degeneration resistors must be budgeted and enlarged. It is on the pending list as offset_trimmed and offset_held.
+- **Untrimmed offset of about 11 mV sigma.** Half the mismatch samples lie beyond the +/-9.5 mV OTRIM range, against a budget of 2.3 mV sigma. The input pair alone gives about 0.5 mV, so the load diodes, floor-current sources, second-stage mirror and degeneration resistors must be budgeted and enlarged. It is on the pending list as offset_trimmed and offset_held.
