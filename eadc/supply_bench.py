@@ -1,8 +1,9 @@
 """Supply bench: the whole macro on transistors, logic as C-extracted kit cells, one conversion per
 magnitude code with signs alternating, split over eight ngspice processes.
 
-This bench runs at ngspice's default reltol of 1e-3 with device bypass, which halves its run time. The pulse-former
-latch error seen at that tolerance came with 5 ns time steps, and FC keeps the steps here below 1 ns."""
+This bench runs at ngspice's default reltol of 1e-3 with device bypass, which halves its run time. The core
+benches showed the pulse-former latch setting early at that tolerance with 5 ns time steps. FC keeps the steps
+here below 1 ns, but the bench has not been compared with a run at 1e-4."""
 
 import json
 import os
