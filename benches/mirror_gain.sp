@@ -18,13 +18,11 @@ vg3 GT3 VSS {gt3*vdd}
 vrp IRP VSS {vout}
 vrm IRM VSS {vout}
 
-* comparator bias diodes as in eadc_comp
-vsp IBP bias_p 0
-vsm IBM bias_m 0
-xdp bias_p bias_p VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdm bias_m bias_m VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one comparator tail unit on PBIAS, drain at a tail's working level
+xunit unit_d PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vunit unit_d VSS {vdd - 0.3}
 
-xdut VDD VSS IREF GT0 GT1 GT2 GT3 IRP IRM IBP IBM eadc_mirror
+xdut VDD VSS IREF GT0 GT1 GT2 GT3 IRP IRM PBIAS eadc_mirror
 
 .control
 set num_threads=1
@@ -33,9 +31,8 @@ let gain = vector(16)
 let gainm = vector(16)
 let idd = vector(16)
 let v_iref = 0
-let ibp_ua = 0
-let ibm_ua = 0
-let v_ibp = 0
+let unit_na = 0
+let v_pbias = 0
 let i_low = 0
 let i_high = 0
 let code = 0
@@ -57,9 +54,8 @@ while code < 16
   let const.idd[const.code] = -i(vdd)/1u
   if const.code = 7
     let const.v_iref = v(iref)
-    let const.ibp_ua = i(vsp)/1u
-    let const.ibm_ua = i(vsm)/1u
-    let const.v_ibp = v(ibp)
+    let const.unit_na = i(vunit)/1n
+    let const.v_pbias = v(pbias)
   end
   setplot const
   let code = code + 1
@@ -93,6 +89,6 @@ let drop_code15_pct = 100*(1 - i_high/i_low)
 print gain_code0 gain_code7 gain_code15
 print step_max_pct step_min_pct mismatch_code7_pct
 print drop_code15_pct idd_ua v_iref
-print ibp_ua ibm_ua v_ibp
+print unit_na v_pbias
 .endc
 .end

@@ -1,11 +1,11 @@
 * eadc_core: matched ramps, comparator pair and pulse formers
 .subckt eadc_core VDD VSS IREF GT0 GT1 GT2 GT3 OT0 OT1 OT2 OT3 OT4 OT5 VINP VINM RST PULSEP PULSEM
 
-xramps VDD VSS IREF GT0 GT1 GT2 GT3 RST rampp rampm biasp biasm eadc_ramps
+xramps VDD VSS IREF GT0 GT1 GT2 GT3 RST rampp rampm pbias eadc_ramps
 
 * VINM side carries the same DAC, held at code 0
-xcompp VDD VSS rampp VINP cmpp biasp OT0 OT1 OT2 OT3 OT4 OT5 eadc_comp
-xcompm VDD VSS rampm VINM cmpm biasm VSS VSS VSS VSS VSS VSS eadc_comp
+xcompp VDD VSS rampp VINP cmpp pbias OT0 OT1 OT2 OT3 OT4 OT5 eadc_comp
+xcompm VDD VSS rampm VINM cmpm pbias VSS VSS VSS VSS VSS VSS eadc_comp
 
 xpulsep VDD VSS cmpp RST PULSEP eadc_pulse
 xpulsem VDD VSS cmpm RST PULSEM eadc_pulse
@@ -13,8 +13,7 @@ xpulsem VDD VSS cmpm RST PULSEM eadc_pulse
 * estimated wire loads
 cwcmpp cmpp VSS 4f
 cwcmpm cmpm VSS 4f
-cwbiasp biasp VSS 15f
-cwbiasm biasm VSS 15f
+cwpbias pbias VSS 30f
 cwvinp VINP VSS 10f
 cwvinm VINM VSS 10f
 cwrst RST VSS 25f

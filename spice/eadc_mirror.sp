@@ -12,7 +12,7 @@ xc n3 G n2 B sky130_fd_pr__pfet_01v8 w={units} l=20 nf={units} ad={0.29*units} a
 xd D G n3 B sky130_fd_pr__pfet_01v8 w={units} l=20 nf={units} ad={0.29*units} as={0.29*units} pd={2*units+0.58} ps={2*units+0.58}
 .ends eadc_mirror_cell
 
-.subckt eadc_mirror VDD VSS IREF GT0 GT1 GT2 GT3 IRP IRM IBP IBM
+.subckt eadc_mirror VDD VSS IREF GT0 GT1 GT2 GT3 IRP IRM PBIAS
 
 * The cascode gates sit on IREF together with the mirror gates. The lvt cascode has a threshold
 * about 0.4 V below the standard device, so the cell stacks keep 0.55 V or more of Vsd at every
@@ -88,18 +88,24 @@ xm2off m_cas2 off2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 
 xm3on m_cas3 on3 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm3off m_cas3 off3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Comparator biases, 0.5 uA each, untrimmed
-* A stack of four W = 8.4 um devices (8 fingers of 1.05 um) is 8.4 cells' worth.
-xbp1 bp_1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
-xbp2 bp_2 IREF bp_1 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
-xbp3 bp_3 IREF bp_2 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
-xbp4 bp_d IREF bp_3 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
-xbpc IBP IREF bp_d VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xbm1 bm_1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
-xbm2 bm_2 IREF bm_1 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
-xbm3 bm_3 IREF bm_2 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
-xbm4 bm_d IREF bm_3 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
-xbmc IBM IREF bm_d VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* Comparator bias reference, shared by both comparators
+* 0.5 uA from a stack of four W = 8.4 um devices (8 fingers of 1.05 um, 8.4 cells' worth) is turned
+* by a 1:1 NMOS pair into the diode of four tail units. Every PMOS current source of either
+* comparator is one more tail unit (pfet_01v8 4/2) on PBIAS, 125 nA a unit, so the two comparators'
+* currents differ only by the mismatch of their own units.
+xb1 b_1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
+xb2 b_2 IREF b_1 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
+xb3 b_3 IREF b_2 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
+xb4 b_d IREF b_3 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
+xbc nbias IREF b_d VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xnbd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnbc PBIAS nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpu1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpu2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpu3 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpu4 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PBIAS decoupling, so that one comparator's tail kicking the line at its crossing does not move the other's
+xpdec VDD PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * GTRIM decode
 * Two inverters a bit give the true and inverted switch gates, so a GT pin sees one small input.
@@ -124,6 +130,7 @@ xj3p on3 off3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=
 * Estimated wire loads
 * IREF runs across the whole cell array and the cascode rows.
 cw_iref IREF VSS 150f
+cw_pbias PBIAS VSS 20f
 cw_rd r_d VSS 5f
 cw_pbase p_base VSS 10f
 cw_mbase m_base VSS 10f

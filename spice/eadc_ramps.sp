@@ -1,8 +1,8 @@
 * eadc_ramps: mirror, reset switches and ramp capacitors of both sides
 
-.subckt eadc_ramps VDD VSS IREF GT0 GT1 GT2 GT3 RST RAMPP RAMPM IBP IBM
+.subckt eadc_ramps VDD VSS IREF GT0 GT1 GT2 GT3 RST RAMPP RAMPM PBIAS
 
-xmirror VDD VSS IREF GT0 GT1 GT2 GT3 RAMPP RAMPM IBP IBM eadc_mirror
+xmirror VDD VSS IREF GT0 GT1 GT2 GT3 RAMPP RAMPM PBIAS eadc_mirror
 
 xswp VDD VSS RAMPP VSS RST eadc_tgate
 xswm VDD VSS RAMPM VSS RST eadc_tgate
