@@ -5,9 +5,16 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sizing test signoff clean
 
-all: rtl sizing
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/sky130A),)
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
+endif
+
+all: rtl sizing layout
 
 include mk/rtl.mk
+include mk/layout.mk
 
 sizing: build/sizing/comp.txt build/sizing/ramps.txt
 

@@ -2,12 +2,12 @@
 codes held at the corner's supply and temperature."""
 
 from . import measure
-from .trim import VREF
-from .trim_bench import corner, trimmed_bench
+from .pins import VREF
+from .tester import Environment
+from .trim_bench import LAST_EDGE_MV, trimmed_bench
 
 CENTRES_MV = [2.5, 7.5, 22.5, 37.5, 52.5, 67.5, 77.5]
 LSB_INPUTS_MV = (-67.5, 67.5)
-LAST_EDGE_MV = 80.0
 SHORT_INPUT_MV = 40.0
 # (VINP, VINM, expected word); VINP at 0.55 V is followed at once by two inputs below VINM
 OVER_RANGE = [
@@ -33,8 +33,9 @@ def wrong(case, result):
 
 
 def main():
-    bench, _, _ = trimmed_bench(100)
-    bench.start(*corner(), short_plan=True)
+    environment = Environment.from_signoff()
+    bench, _, _ = trimmed_bench(environment, 100)
+    bench.start(environment.vdd, environment.temp, short_plan=True)
     errors, short_cases, measured = 0, 0, {}
     pending = list(series())
     done = []

@@ -14,7 +14,9 @@ COLUMNS = ("vgs", "id", "gm", "gds", "cgg", "vth", "vdsat")
 
 def kit_models(corner):
     """SPICE lines that load the kit's MOS models at one process corner (tt, ss, ff, sf, fs)."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise FileNotFoundError("PDK_ROOT is not set, so the kit's device models cannot be found")
     folder = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "continuous"
     if not folder.is_dir():
         raise FileNotFoundError(f"kit models not found: {folder}")

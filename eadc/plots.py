@@ -25,9 +25,9 @@ def transfer(log_text):
 
 
 def main():
-    out, runs = sys.argv[1], [argument.split("=", 1) for argument in sys.argv[2:]]
-    if not runs:
+    if len(sys.argv) < 3 or not all("=" in argument for argument in sys.argv[2:]):
         raise SystemExit("usage: python3 -m eadc.plots OUT.png CORNER=LOG ...")
+    out, runs = sys.argv[1], [argument.split("=", 1) for argument in sys.argv[2:]]
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for corner, log in runs:
         points = transfer(open(log).read())

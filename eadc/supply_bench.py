@@ -1,49 +1,75 @@
 """Supply bench: the whole macro on transistors, logic as C-extracted kit cells, one conversion per
-magnitude code with signs alternating, split over eight ngspice processes.
+magnitude code with signs alternating, split over several ngspice processes.
 
-This bench runs at ngspice's default reltol of 1e-3 with device bypass, which halves its run time. The core
-benches showed the pulse-former latch setting early at that tolerance with 5 ns time steps. FC keeps the steps
-here below 1 ns, but the bench has not been compared with a run at 1e-4."""
+FC runs only in the FS high halves, and is a DC level in the low halves, where the FC gate is shut and nothing
+that FC reaches depends on the code. The charge that FC draws in a low half is measured once, with the macro
+held in reset (the same state of the FC gate), and added to every conversion."""
 
 import json
-import os
 import subprocess
 import sys
-from pathlib import Path
+import time as clock
 
 from . import measure
-from .core_bench import FC_HZ, RELEASE_S, ROOT, WORD_NODES, ConversionBench, corner_header, sources
-from .trim import VREF
+from .pins import VREF
+from .session import Session
+from .tester import (FREF_HALF_S, RELEASE_S, ROOT, WORD_NODES, ConversionBench, Environment, corner_header,
+                     fref_edges, level_includes, sources)
 
-PARTS = 8
-CODES_PER_PART = 2
+PARTS = 4
+CODES_PER_PART = 4
 LOGIC_NETLIST = ROOT / "build/rtl/eadc_ctrl.sp"
+LEVELS = ["eadc_ramps", "eadc_core", "eadc_top"]
 # Nominal codes: the schematic at tt needs no offset trim, and GTRIM 7 sits nearest 0.5 V/us.
 OTRIM, GTRIM = 0, 7
+FC_HZ = 200e6 * (1 + 1 / 1600)
+# FC starts this long before FS rises and stops this long after it falls, low.
+FC_MARGIN_S = 10e-9
+FC_EDGE_S = 50e-12
+# FS first rises on the third FREF rising edge after RST_N is released.
+FIRST_FS_RISE = 3
 IDLE_WINDOW_S = (0.2e-6, RELEASE_S)
-# The ramps are released on FC, so FC must run before the first FS rising edge, which the logic
-# puts at the third FREF rising edge after RST_N is released (3.25 us). FC starts shortly before it
-# because a 200 MHz clock costs most of this bench's run time.
-FC_START_S = 3.1e-6
+# The FC charge of a low half: two microseconds in reset, FC stopped and then running.
+FC_PART_WINDOWS_S = ((1.0e-6, 2.0e-6), (2.0e-6, 3.0e-6))
 
 
-def deck_text(models, netlist, edge_count, supply):
+def fs_rises(edges):
+    """FS rising edges, from the FREF plan and the logic's reset release."""
+    rising = [edge for index, edge in enumerate(edges) if index % 2 == 0]
+    after = [edge for edge in rising if edge > RELEASE_S]
+    return after[FIRST_FS_RISE - 1::2]
+
+
+def fc_pwl(windows, supply):
+    """A clock at FC_HZ that runs inside the windows and stays low outside them. Its edges keep the phase
+    of one free-running clock, so the FC phase steps from one conversion to the next as it would."""
+    period = 1 / FC_HZ
+    points = ["0 0"]
+    for start, stop in windows:
+        first = int(start / period) + 1
+        last = int(stop / period)
+        for cycle in range(first, last):
+            rise = cycle * period
+            points += [f"{rise:.12g} 0", f"{rise + FC_EDGE_S:.12g} {supply}",
+                       f"{rise + period / 2:.12g} {supply}", f"{rise + period / 2 + FC_EDGE_S:.12g} 0"]
+    return " ".join(points)
+
+
+def deck_text(models, netlist, edge_count, supply, fc_windows, release=True):
     loads = "\n".join(f"xload_{node} {node} 0 0 VDDB VDDB {node}_load sky130_fd_sc_hd__inv_1" for node in ["dv", *WORD_NODES])
-    half = 0.5 / FC_HZ
+    stimulus = sources(edge_count, driver_supply="VDDB", held_in_reset=not release)
     return f"""eadc whole macro on transistors
 .include "{models}"
 .include "{netlist}"
-.include "{ROOT}/spice/eadc_ramps.sp"
-.include "{ROOT}/spice/eadc_core.sp"
-.include "{ROOT}/spice/eadc_top.sp"
+{level_includes(netlist, LEVELS)}
 .include "{LOGIC_NETLIST}"
 .param supply={supply:.6g}
-.option temp=27 reltol=1e-3 bypass=1
+.option temp=27 klu
 
 vbench VDDB 0 dc {{supply}}
-{sources(edge_count, driver_supply="VDDB")}
-* FC through two inverters, held low through the idle window
-vfc fc_source 0 pulse(0 {{supply}} {FC_START_S:.9g} 50p 50p {half - 50e-12:.6g} {2 * half:.9g})
+{stimulus}
+* FC through two inverters, running in the FS high halves only
+vfc fc_source 0 pwl({fc_pwl(fc_windows, supply)})
 xfc1 fc_source 0 0 VDDB VDDB fc_bar sky130_fd_sc_hd__inv_2
 xfc2 fc_bar 0 0 VDDB VDDB fc sky130_fd_sc_hd__inv_2
 xrstn rstn_source 0 0 VDDB VDDB rstn_bar sky130_fd_sc_hd__inv_1
@@ -71,21 +97,24 @@ def codes(part):
             for magnitude in range(part * CODES_PER_PART, (part + 1) * CODES_PER_PART)]
 
 
-def run_part(part):
-    folder = Path(os.environ["SIGNOFF_DIR"], f"part{part}")
+def run_part(environment, part):
+    folder = environment.folder / f"part{part}"
     folder.mkdir(parents=True, exist_ok=True)
     edge_count = 4 * (CODES_PER_PART + 4) + 16
-    models = corner_header(folder)
+    models = corner_header(environment, folder)
+    windows = [(rise - FC_MARGIN_S, rise + 2 * FREF_HALF_S + FC_MARGIN_S) for rise in fs_rises(fref_edges(edge_count))]
 
     def write_deck(supply):
         deck = folder / "top.sp"
-        deck.write_text(deck_text(models, os.environ["SIGNOFF_NETLIST"], edge_count, supply))
+        deck.write_text(deck_text(models, environment.netlist, edge_count, supply, windows))
         return deck
 
     bench = SupplyBench(folder, write_deck, edge_count)
     bench.codes = {"otrim": OTRIM, "gtrim": GTRIM}
     first = VREF + codes(part)[0] / 1000
-    bench.start(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), inputs=(first, VREF))
+    bench.start(environment.vdd, environment.temp, inputs=(first, VREF))
+    if not any(start < bench.edges[bench.fs_index] < stop for start, stop in windows):
+        raise SystemExit(f"part {part}: the FC windows miss the FS rising edge at {bench.edges[bench.fs_index]:.4g} s")
     time, current = bench.time, -bench.session.vector("i(vsupply)")
     idle = measure.average(time, current, *IDLE_WINDOW_S)
     for difference in codes(part):
@@ -103,26 +132,54 @@ def run_part(part):
             "cpu_s": bench.cpu_s, "conversions": len(bench.conversions)}
 
 
+def run_fc_part(environment):
+    """The charge that FC draws in one low half, from the macro held in reset with FC stopped and running."""
+    folder = environment.folder / "fc"
+    folder.mkdir(parents=True, exist_ok=True)
+    models = corner_header(environment, folder)
+    deck = folder / "fc.sp"
+    stop = FC_PART_WINDOWS_S[1][1]
+    deck.write_text(deck_text(models, environment.netlist, 8, environment.vdd, [FC_PART_WINDOWS_S[1]], release=False))
+    session = Session(folder / "ngspice.log")
+    session.load(deck)
+    session.command(f"option temp={environment.temp:.6g}")
+    used = clock.process_time()
+    session.run_until(stop, step_s=SupplyBench.step_s, limit_s=stop)
+    cpu_s = clock.process_time() - used
+    time, current = session.vector("time"), -session.vector("i(vsupply)")
+    stopped, running = (measure.average(time, current, *window) for window in FC_PART_WINDOWS_S)
+    return {"charge": (running - stopped) * 2 * FREF_HALF_S, "cpu_s": cpu_s}
+
+
 def main():
+    environment = Environment.from_signoff()
     if len(sys.argv) == 3 and sys.argv[1] == "part":
-        print(json.dumps(run_part(int(sys.argv[2]))))
+        part = sys.argv[2]
+        result = run_fc_part(environment) if part == "fc" else run_part(environment, int(part))
+        print(json.dumps(result))
         return
-    parts = [subprocess.Popen([sys.executable, "-m", "eadc.supply_bench", "part", str(part)], cwd=ROOT,
-                              stdout=subprocess.PIPE, text=True) for part in range(PARTS)]
-    results = []
-    for part, process in enumerate(parts):
+    names = [str(part) for part in range(PARTS)] + ["fc"]
+    processes = {name: subprocess.Popen([sys.executable, "-m", "eadc.supply_bench", "part", name], cwd=ROOT,
+                                        stdout=subprocess.PIPE, text=True) for name in names}
+    results = {}
+    for name, process in processes.items():
         out, _ = process.communicate()
         if process.returncode != 0:
-            raise SystemExit(f"supply part {part} failed with exit code {process.returncode}")
-        results.append(json.loads(out.strip().splitlines()[-1]))
-    for part, result in enumerate(results):
-        print(f"# part {part}: codes {codes(part)} read {' '.join(result['words'])}")
-    conversions = sum(result["conversions"] for result in results)
+            raise SystemExit(f"supply part {name} failed with exit code {process.returncode}")
+        results[name] = json.loads(out.strip().splitlines()[-1])
+    fc = results.pop("fc")
+    for name, result in results.items():
+        print(f"# part {name}: codes {codes(int(name))} read {' '.join(result['words'])}")
+    conversions = sum(result["conversions"] for result in results.values())
+    charge = sum(result["charge"] for result in results.values()) + conversions * fc["charge"]
+    seconds = sum(result["seconds"] for result in results.values())
     figures = {
-        "idd_ua": sum(result["charge"] for result in results) / sum(result["seconds"] for result in results) * 1e6,
-        "code_errors": sum(result["errors"] for result in results),
-        "idd_idle_ua": sum(result["idle_a"] for result in results) / len(results) * 1e6,
-        "cpu_s_per_conversion": sum(result["cpu_s"] for result in results) / conversions,
+        "idd_ua": charge / seconds * 1e6,
+        "code_errors": sum(result["errors"] for result in results.values()),
+        "idd_idle_ua": sum(result["idle_a"] for result in results.values()) / len(results) * 1e6,
+        "fc_low_half_pc": fc["charge"] * 1e12,
+        "cpu_s_per_conversion": sum(result["cpu_s"] for result in results.values()) / conversions,
+        "cpu_s": sum(result["cpu_s"] for result in results.values()) + fc["cpu_s"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -2,16 +2,14 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "build/rtl/eadc_ctrl.cells"
 
 
 def configuration():
     return tomllib.loads((ROOT / "signoff/eadc.toml").read_text())
 
 
-def test_supply_bench_holds_every_synthesised_cell_extracted():
-    assert CELLS.exists(), "run make rtl first"
-    used = set(CELLS.read_text().split())
+def test_supply_bench_holds_every_synthesised_cell_extracted(rtl_build):
+    used = set((rtl_build / "eadc_ctrl.cells").read_text().split())
     assert used, "the synthesised netlist lists no cells"
     config = configuration()
     supply = next(bench for bench in config["bench"] if bench["name"] == "supply")

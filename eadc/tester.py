@@ -1,25 +1,44 @@
-"""The transistor core with eadc_ctrl in d_cosim, converted one conversion at a time in one ngspice session."""
+"""The tester around a deck of the converter: stimulus, pins, and one conversion at a time in one ngspice session."""
 
 import dataclasses
 import os
-import shutil
+import re
 import time as clock
 from pathlib import Path
 
-from . import measure
+from . import measure, pins
 from .session import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-COSIM_LIBRARY = ROOT / "build/rtl/eadc_ctrl_cosim.so"
 FREF_HALF_S = 500e-9
-FC_HZ = 200e6 * (1 + 1 / 1600)   # FC phase steps a quarter period each conversion
 RELEASE_S = 700e-9
 SETTLE_S = 100e-9
 SHORT_FIRST_EDGE = 48
 SHORT_HALF_S = 350e-9
-RESISTOR = "w=1 l=60.5"   # 20 kohm of res_high_po at tt
+# 20 kohm of res_high_po at tt, the source impedance of both inputs
+SOURCE_RESISTOR = "w=1 l=61"
 TRIM_PINS = [f"ot{bit}" for bit in range(6)] + [f"gt{bit}" for bit in range(4)]
 WORD_NODES = ["sign1", "sign0", "mag3", "mag2", "mag1", "mag0"]
+
+
+@dataclasses.dataclass(frozen=True)
+class Environment:
+    """What signoff hands a command bench, read once in its main."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    temp: float
+
+    @classmethod
+    def from_signoff(cls):
+        try:
+            return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                       Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ["SIGNOFF_TEMP"]))
+        except KeyError as missing:
+            raise SystemExit(f"{missing} is not set: a command bench runs under signoff") from None
 
 
 @dataclasses.dataclass
@@ -61,28 +80,37 @@ def pwl(edges, rise_s=0.5e-9):
     return " ".join(points)
 
 
-def corner_header(folder):
-    """signoff's header less its temperature, which the procedure sets with 'option temp' as it goes."""
-    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+def corner_header(environment, folder):
+    """signoff's header less its temperature, which the tester sets with 'option temp' as it goes."""
+    text = environment.header.read_text()
     path = Path(folder, "models.spice")
     path.write_text("\n".join(line for line in text.splitlines() if not line.lower().startswith(".temp")) + "\n")
     return path
 
 
-def sources(edge_count, driver_supply="VDD"):
-    """Supply, IREF, inputs through their source impedance, trim pins and FREF, shared by every deck.
+def level_includes(netlist, levels):
+    """The hand-written levels above the leaf cells, less any that the netlist already holds (a drawn,
+    extracted level comes in the netlist)."""
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M))
+    return "\n".join(f'.include "{ROOT}/spice/{level}.sp"' for level in levels if level not in defined)
+
+
+def sources(edge_count, driver_supply="VDD", held_in_reset=False):
+    """Supply, IREF, inputs through their source impedance, trim pins, FREF and RST_N, shared by every deck.
     FREF has a regular plan and one with a short FS high half, and fselect picks one per transient."""
     regular, short = fref_edges(edge_count), fref_edges(edge_count, short=True)
     trims = "\n".join(f"v{pin} {pin} 0 dc 0" for pin in TRIM_PINS)
+    reset = "dc 0" if held_in_reset else f"pwl(0 0 {RELEASE_S:.9g} 0 {RELEASE_S + 1e-9:.9g} {{supply}})"
     return f"""vsupply VDD 0 dc {{supply}}
 iref IREF 0 dc 1u
+riref IREF 0 10g
 
 * inputs through the source impedance
-vvinp vinp_source 0 dc 0.3
-xrinp vinp_source vinp 0 sky130_fd_pr__res_high_po {RESISTOR}
+vvinp vinp_source 0 dc {pins.VREF}
+xrinp vinp_source vinp 0 sky130_fd_pr__res_high_po {SOURCE_RESISTOR}
 cinp vinp 0 1p
-vvinm vinm_source 0 dc 0.3
-xrinm vinm_source vinm 0 sky130_fd_pr__res_high_po {RESISTOR}
+vvinm vinm_source 0 dc {pins.VREF}
+xrinm vinm_source vinm 0 sky130_fd_pr__res_high_po {SOURCE_RESISTOR}
 cinm vinm 0 1p
 
 * trim pins
@@ -96,55 +124,13 @@ bfref fref_source 0 v = {{supply}} * (v(fselect) > 0.5 ? v(fref_short) : v(fref_
 xfref1 fref_source 0 0 {driver_supply} {driver_supply} fref_bar sky130_fd_sc_hd__inv_2
 xfref2 fref_bar 0 0 {driver_supply} {driver_supply} fref sky130_fd_sc_hd__inv_2
 
-vrstn rstn_source 0 pwl(0 0 {RELEASE_S:.9g} 0 {RELEASE_S + 1e-9:.9g} {{supply}})
-"""
-
-
-def deck_text(models, netlist, edge_count, fc_hz, supply, library):
-    return f"""eadc core with eadc_ctrl in d_cosim
-.include "{models}"
-.include "{netlist}"
-.include "{ROOT}/spice/eadc_ramps.sp"
-.include "{ROOT}/spice/eadc_core.sp"
-.param supply={supply:.6g}
-.option temp=27
-
-{sources(edge_count)}
-xcore VDD 0 IREF gt0 gt1 gt2 gt3 ot0 ot1 ot2 ot3 ot4 ot5 vinp vinm rst pulsep pulsem eadc_core
-
-* logic inputs
-xloadp pulsep 0 0 VDD VDD pulsep_cell sky130_fd_sc_hd__buf_1
-xloadm pulsem 0 0 VDD VDD pulsem_cell sky130_fd_sc_hd__buf_1
-apulses [pulsem_cell pulsep_cell] [pulsem_d pulsep_d] to_digital
-afref [fref] [fref_d] to_digital
-arstn [rstn_source] [rstn_d] to_digital
-
-* FC as a digital clock
-vfc_control fc_control 0 dc 0
-afc fc_control fc_d fc_clock
-.model fc_clock d_osc cntl_array=[-1 1] freq_array=[{fc_hz:.12g} {fc_hz:.12g}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
-
-actrl [pulsem_d pulsep_d rstn_d fc_d fref_d] [rst_bar_d dv_d sign1_d sign0_d mag3_d mag2_d mag1_d mag0_d] ctrl
-.model ctrl d_cosim simulation="./{library}" delay=1e-10
-
-* logic outputs
-* ramp_rst leaves the logic inverted and is driven by a kit inverter, so the ramps are held in reset
-* at the operating point, as after power-up
-arst [rst_bar_d] [rst_bar_logic] to_analog
-aout [dv_d sign1_d sign0_d mag3_d mag2_d mag1_d mag0_d] [dv sign1 sign0 mag3 mag2 mag1 mag0] to_analog
-xrst rst_bar_logic 0 0 VDD VDD rst sky130_fd_sc_hd__inv_2
-{chr(10).join(f"rload_{node} {node} 0 1meg" for node in ["dv", *WORD_NODES])}
-
-.model to_digital adc_bridge in_low={{supply/2}} in_high={{supply/2}} rise_delay=1e-12 fall_delay=1e-12
-.model to_analog dac_bridge out_low=0 out_high={{supply}} t_rise=100p t_fall=100p
-
-.save v(pulsep) v(pulsem) v(rst) v(dv) {" ".join(f"v({node})" for node in WORD_NODES)}
-.end
+vrstn rstn_source 0 {reset}
 """
 
 
 class ConversionBench:
-    """Converts one conversion at a time. Node names are those of the deck's top level."""
+    """Converts one conversion at a time, as a tester steps its bench. Node names are those of the
+    deck's top level."""
 
     pulse_nodes = ("pulsep", "pulsem")
     reset_node = "rst"
@@ -156,22 +142,20 @@ class ConversionBench:
     def __init__(self, folder, write_deck, edge_count):
         self.folder = Path(folder)
         self.write_deck, self.edge_count = write_deck, edge_count
-        os.chdir(self.folder)
         self.session = Session(self.folder / "ngspice.log")
         self.loaded = False
         self.conversions, self.cpu_s, self.vdd = [], 0.0, 1.8
-        self.codes = {"otrim": 0, "gtrim": 7}
+        self.codes = dict(pins.UNTRIMMED)
 
     # pins
 
     def set_trim(self, otrim, gtrim):
-        if not -32 <= otrim <= 31 or not 0 <= gtrim <= 15:
-            raise ValueError(f"trim codes out of range: OTRIM {otrim}, GTRIM {gtrim}")
+        otrim, gtrim = pins.check_codes(otrim, gtrim)
         self.codes = {"otrim": otrim, "gtrim": gtrim}
-        for bit in range(6):
-            self.session.command(f"alter vot{bit} dc={self.vdd if (otrim & 63) >> bit & 1 else 0}")
-        for bit in range(4):
-            self.session.command(f"alter vgt{bit} dc={self.vdd if gtrim >> bit & 1 else 0}")
+        for bit, level in enumerate(pins.otrim_bits(otrim)):
+            self.session.command(f"alter vot{bit} dc={self.vdd * level}")
+        for bit, level in enumerate(pins.gtrim_bits(gtrim)):
+            self.session.command(f"alter vgt{bit} dc={self.vdd * level}")
 
     def set_inputs(self, vinp, vinm):
         self.session.command(f"alter vvinp dc={vinp:.9g}")
@@ -180,7 +164,7 @@ class ConversionBench:
 
     # transients
 
-    def start(self, vdd, temp, short_plan=False, inputs=(0.3, 0.3)):
+    def start(self, vdd, temp, short_plan=False, inputs=(pins.VREF, pins.VREF)):
         """Begin a transient at this supply and temperature, held in reset until RST_N is released.
         The circuit is read in again for each transient, because d_cosim keeps its logic state across
         ngspice's reset. The same deck and seed draw the same mismatch sample."""
@@ -248,27 +232,3 @@ class ConversionBench:
     @property
     def cpu_s_per_conversion(self):
         return self.cpu_s / max(len(self.conversions), 1)
-
-
-
-def core_bench(folder, conversions, fc_hz=FC_HZ):
-    """The transistor core with the logic in d_cosim."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if not COSIM_LIBRARY.exists():
-        raise SimulationError(f"{COSIM_LIBRARY} is missing: run make first")
-    edge_count = 4 * conversions + 16
-    models, netlist = corner_header(folder), os.environ["SIGNOFF_NETLIST"]
-    loads = []
-
-    def write_deck(supply):
-        # The Verilator shim keeps its last outputs in static memory, and a later circuit would see no
-        # event for an output that starts where the old one stopped. A fresh copy loads fresh statics.
-        library = folder / f"eadc_ctrl_cosim_{len(loads)}.so"
-        shutil.copyfile(COSIM_LIBRARY, library)
-        deck = folder / f"core_{len(loads)}.sp"
-        deck.write_text(deck_text(models, netlist, edge_count, fc_hz, supply, library.name))
-        loads.append(deck)
-        return deck
-
-    return ConversionBench(folder, write_deck, edge_count)
