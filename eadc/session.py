@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 CODE_MODELS = ("spice2poly", "analog", "digital", "xtradev", "xtraevt", "table")
-FAILURE = re.compile(r"^\s*(error\b|error:|fatal)|timestep too small|interrupted due to error|simulation\(s\) aborted|"
+FAILURE = re.compile(r"^\s*(error\b|error:|fatal)|doanalyses:|too many iterations without convergence|timestep too small|interrupted due to error|simulation\(s\) aborted|"
                      r"no such command|is not a valid .* line|unable to open input file|undefined parameter|"
                      r"could not find a valid modelname|too (few|many) parameters for subcircuit|no such vector", re.I)
 
