@@ -127,28 +127,4 @@ xi3p off3 GT3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=
 xj3n on3 off3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xj3p on3 off3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* Estimated wire loads
-* IREF runs across the whole cell array and the cascode rows.
-cw_iref IREF VSS 150f
-cw_pbias PBIAS VSS 20f
-cw_rd r_d VSS 5f
-cw_pbase p_base VSS 10f
-cw_mbase m_base VSS 10f
-cw_pcas0 p_cas0 VSS 3f
-cw_pcas1 p_cas1 VSS 3f
-cw_pcas2 p_cas2 VSS 3f
-cw_pcas3 p_cas3 VSS 3f
-cw_mcas0 m_cas0 VSS 3f
-cw_mcas1 m_cas1 VSS 3f
-cw_mcas2 m_cas2 VSS 3f
-cw_mcas3 m_cas3 VSS 3f
-cw_on0 on0 VSS 5f
-cw_on1 on1 VSS 5f
-cw_on2 on2 VSS 5f
-cw_on3 on3 VSS 5f
-cw_off0 off0 VSS 5f
-cw_off1 off1 VSS 5f
-cw_off2 off2 VSS 5f
-cw_off3 off3 VSS 5f
-
 .ends eadc_mirror

@@ -19,10 +19,4 @@ xcm2 RAMPM VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcm3 RAMPM VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcm4 RAMPM VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* Estimated wire loads
-* Each ramp net runs from the mirror array through the capacitor grid to the switch.
-cw_rampp RAMPP VSS 30f
-cw_rampm RAMPM VSS 30f
-cw_rst RST VSS 10f
-
 .ends eadc_ramps

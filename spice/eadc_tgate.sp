@@ -17,8 +17,4 @@ xd2p rst_p rst_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 xsn A rst_p B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp A rst_n B VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Estimated wire loads
-cw_rstn rst_n VSS 1f
-cw_rstp rst_p VSS 1f
-
 .ends eadc_tgate
