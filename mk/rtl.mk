@@ -31,10 +31,14 @@ RTL_YOSYS_SCRIPT = read_liberty -lib $(HD_LIB); \
 
 rtl: $(RTL_BUILD)/eadc_ctrl.v $(RTL_BUILD)/eadc_ctrl.sp $(RTL_BUILD)/eadc_ctrl_cosim.so
 
+# Yosys talks to abc through its prompt, which hangs with TERM unset or dumb once the path of
+# the temporary folder passes about 35 characters. The folder is therefore a short one of the
+# build's own, emptied on every run so that no Liberty cache outlives the kit.
 $(RTL_BUILD)/eadc_ctrl.v: $(RTL_SOURCES) mk/rtl.mk
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	@mkdir -p $(RTL_BUILD)
-	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/yosys.log -p '$(RTL_YOSYS_SCRIPT)'
+	rm -rf $(RTL_BUILD)/tmp
+	@mkdir -p $(RTL_BUILD)/tmp
+	TMPDIR=$(RTL_BUILD)/tmp yosys -q -l $(RTL_BUILD)/yosys.log -p '$(RTL_YOSYS_SCRIPT)'
 
 $(RTL_BUILD)/eadc_ctrl.sp: $(RTL_BUILD)/eadc_ctrl.v eadc/netlist.py
 	$(PYTHON) eadc/netlist.py $< -o $(RTL_BUILD)/eadc_ctrl.sp --cells $(RTL_BUILD)/eadc_ctrl.cells

@@ -1,7 +1,8 @@
 // Conversion control of the error ADC. FS is FREF divided by two, and its high half releases
 // the ramps and lets FC in, where the synchronised XOR of the two pulse-former outputs gates a
 // saturating 5-bit counter and a three-state detector latches which edge came first. In the
-// low half the word is registered, everything is cleared until FS rises, and DV marks the word.
+// low half the word is registered, everything is cleared until FS rises, and DV marks the word
+// from the first whole conversion after reset on.
 module eadc_ctrl (
     input  logic       FREF,
     input  logic       FC,
@@ -21,7 +22,6 @@ module eadc_ctrl (
   logic       clear;
   logic       valid;
   logic       fc_run;
-  logic       ramp_hold;
   logic       window;
   logic       opening_reset;
   logic       window_open;
@@ -62,14 +62,15 @@ module eadc_ctrl (
   // FC runs in the high half only
   eadc_clock_gate fc_gate (.clock(FC), .enable(fs), .gated(fc_run));
 
-  // Ramp release on the first falling FC edge after FS rises. This puts the release 2.5 to
-  // 7.5 ns behind FS and so behind the end of the clear, because a pulse former can set at
-  // the moment of release and the detector must already be live.
-  assign ramp_hold = ~fs | hold;
-
-  always_ff @(negedge fc_run or posedge ramp_hold)
-    if (ramp_hold) RAMP_RST <= 1'b1;
-    else RAMP_RST <= 1'b0;
+  // Ramp reset
+  // A second flop beside the divider, so it falls on the FREF edge that raises FS and rises on
+  // the edge that drops it. The clear ends on the same edge, and a pulse former can set at the
+  // moment of release, so eadc_core delays the release by a chain of kit cells to keep the
+  // detector live first. FC must never time the release, because the gain search and the DNL
+  // sweep need the FC phase to move against the ramp start.
+  always_ff @(posedge FREF or posedge hold)
+    if (hold) RAMP_RST <= 1'b1;
+    else RAMP_RST <= fs;
 
   // Window synchroniser
   // The first stage is clocked on the falling FC edge and held clear while the window is shut,
@@ -148,6 +149,10 @@ module eadc_ctrl (
     end
 
   // Data valid from the FS rising edge to the next FREF falling edge
+  // The clear flop is set at every FREF falling edge with FS low, under reset too, and only FS
+  // resets it. At a read edge it is therefore low only if a whole high half has passed since
+  // the last read edge or reset, so DV skips the cleared word after reset and a conversion
+  // that a reset cut.
   always_ff @(negedge FREF or posedge hold)
     if (hold) valid <= 1'b0;
     else valid <= ~fs & ~clear;

@@ -56,9 +56,21 @@ module eadc_ctrl_tb;
   end
 
   // Analog core stand-in
-  // Edges follow the ramp release at 600 ns + 2 ns/mV above 0.3 V. An input at or below the
-  // ramp's start sets its pulse former at once.
+  // The core releases ramp_rst through its own delay and asserts it at once. The delay is taken
+  // at its fast-corner value, the least lead over the clear. Edges follow the release at
+  // 600 ns + 2 ns/mV above 0.3 V, and an input at or below the ramp's start sets its pulse
+  // former at once.
+  localparam real CORE_RELEASE_DELAY = 2.6;
+
+  logic core_reset = 1'b1;
   realtime last_ramp_reset = 0.0;
+
+  always @(posedge RAMP_RST) core_reset = 1'b1;
+
+  always @(negedge RAMP_RST) begin
+    #(CORE_RELEASE_DELAY);
+    if (!RAMP_RST) core_reset = 1'b0;
+  end
 
   function automatic real edge_delay(input real volts);
     real delay;
@@ -67,7 +79,7 @@ module eadc_ctrl_tb;
     return delay + common_delay;
   endfunction
 
-  always @(posedge RAMP_RST) begin
+  always @(posedge core_reset) begin
     last_ramp_reset = $realtime;
     PULSEP = 1'b0;
     PULSEM = 1'b0;
@@ -76,24 +88,24 @@ module eadc_ctrl_tb;
   always begin : vinp_side
     realtime released;
     real delay;
-    @(negedge RAMP_RST);
+    @(negedge core_reset);
     released = $realtime;
     delay = edge_delay(vinp);
     if (delay < 1900.0) begin
       #(delay);
-      if (!RAMP_RST && last_ramp_reset <= released) PULSEP = 1'b1;
+      if (!core_reset && last_ramp_reset <= released) PULSEP = 1'b1;
     end
   end
 
   always begin : vinm_side
     realtime released;
     real delay;
-    @(negedge RAMP_RST);
+    @(negedge core_reset);
     released = $realtime;
     delay = edge_delay(vinm);
     if (delay < 1900.0) begin
       #(delay);
-      if (!RAMP_RST && last_ramp_reset <= released) PULSEM = 1'b1;
+      if (!core_reset && last_ramp_reset <= released) PULSEM = 1'b1;
     end
   end
 
@@ -107,14 +119,14 @@ module eadc_ctrl_tb;
       if ((^{RAMP_RST, DV, SIGN, MAG}) === 1'bx) unknown_outputs++;
     end
 
-  // Clear released ahead of the ramp release
+  // Clear released ahead of the release at the core
   realtime clear_released = 0.0;
   real clear_lead_min = 1.0e9;
   int clear_late = 0;
 
   always @(negedge dut.clear) clear_released = $realtime;
 
-  always @(negedge RAMP_RST) begin
+  always @(negedge core_reset) begin
     if (dut.clear) clear_late++;
     else if ($realtime - clear_released < clear_lead_min)
       clear_lead_min = $realtime - clear_released;
@@ -139,6 +151,35 @@ module eadc_ctrl_tb;
 
   always @(SIGN, MAG)
     if (DV === 1'b1 && RST_N) dv_errors++;
+
+  // Ramp reset edges against FS, and the FC phase at each release
+  // The edges are compared a step later, once every flop of the time slot has moved.
+  realtime fs_fell = 0.0;
+  realtime last_fc_rise = 0.0;
+  int releases = 0;
+  int release_errors = 0;
+  int assert_errors = 0;
+  int release_phases[5];
+  int fewest_phase;
+
+  always @(negedge dut.fs) fs_fell = $realtime;
+  always @(posedge FC) last_fc_rise = $realtime;
+
+  always @(negedge RAMP_RST) begin
+    realtime fell;
+    fell = $realtime;
+    releases++;
+    release_phases[$rtoi(fell - last_fc_rise) % 5]++;
+    #0.001;
+    if (fs_rose != fell || dut.fs !== 1'b1) release_errors++;
+  end
+
+  always @(posedge RAMP_RST) begin
+    realtime rose;
+    rose = $realtime;
+    #0.001;
+    if (reset_seen && (fs_fell != rose || dut.fs !== 1'b0)) assert_errors++;
+  end
 
   // Checks
 
@@ -190,12 +231,16 @@ module eadc_ctrl_tb;
           $sformatf("%s, expected %s", word(sign, mag), word(sign_ok, mag_ok)));
   endtask
 
-  // Reset released at a given time after the FS rise that preceded it
-  task automatic reset_case(input string name, input real release_offset);
+  // Reset asserted and released at given times after an FS rise
+  // The conversion under way is lost, the first FS rise after the release starts a whole
+  // conversion, and the first DV must come exactly one FS period after that rise.
+  task automatic reset_case(input string name, input real assert_offset,
+                            input real release_offset);
     logic [1:0] sign;
     logic [3:0] mag;
     realtime start;
-    realtime released;
+    realtime first_rise;
+    realtime first_dv;
     bit quiet;
     int pulses;
     if (dut.fs !== 1'b0) @(negedge dut.fs);
@@ -205,20 +250,22 @@ module eadc_ctrl_tb;
     common_delay = 1.3;
     @(posedge dut.fs);
     start = $realtime;
-    #650 RST_N = 1'b0;
-    #(start + 4000.0 + release_offset - $realtime);
-    quiet = RAMP_RST === 1'b1 && DV === 1'b0;
+    #(assert_offset) RST_N = 1'b0;
     pulses = dv_pulses;
+    #(start + 4000.0 + release_offset - $realtime);
+    quiet = RAMP_RST === 1'b1 && DV === 1'b0 && dv_pulses == pulses;
     RST_N = 1'b1;
-    released = $realtime;
+    @(posedge dut.fs);
+    first_rise = $realtime;
     @(posedge DV);
+    first_dv = $realtime;
     #0.001;
     sign = SIGN;
     mag = MAG;
-    check(name, quiet && dv_pulses == pulses + 1 && sign === 2'b01 && mag === 4'd15 &&
-          $realtime - released > 3000.0 && $realtime - released < 5001.0,
-          $sformatf("first DV %0.0f ns after release, %0d DV pulses, %s, expected one, SIGN 01 MAG 15",
-                    $realtime - released, dv_pulses - pulses, word(sign, mag)));
+    check(name, quiet && dv_pulses == pulses + 1 && first_dv - first_rise == 2000.0 &&
+          sign === 2'b01 && mag === 4'd15,
+          $sformatf("%0d early DV pulses, first DV %0.0f ns after the first FS rise, %s, expected none, 2000 ns, SIGN 01 MAG 15",
+                    dv_pulses - pulses - 1, first_dv - first_rise, word(sign, mag)));
   endtask
 
   initial begin : cases
@@ -232,9 +279,24 @@ module eadc_ctrl_tb;
     delays = '{0.3, 1.55, 2.8, 4.05};
     transitions = '{1, 8, 15};
 
-    // Power-up reset
+    // Power-up reset, and the first DV after it
     #10 RST_N = 1'b0;
     #3130 RST_N = 1'b1;
+    begin
+      realtime first_rise;
+      realtime first_dv;
+      int pulses;
+      pulses = dv_pulses;
+      @(posedge dut.fs);
+      first_rise = $realtime;
+      @(posedge DV);
+      first_dv = $realtime;
+      #0.001;
+      check("first DV after power-up", dv_pulses == pulses + 1 && first_dv - first_rise == 2000.0 &&
+            SIGN === 2'b11 && MAG === 4'd0,
+            $sformatf("%0d DV pulses, %0.0f ns after the first FS rise, %s, expected one, 2000 ns, SIGN 11 MAG 0",
+                      dv_pulses - pulses, first_dv - first_rise, word(SIGN, MAG)));
+    end
 
     // Code centres at four FC phases
     for (int code = 0; code < 16; code++)
@@ -344,17 +406,32 @@ module eadc_ctrl_tb;
               $sformatf("%s, expected SIGN 01 MAG 7 or 8, or SIGN 00 MAG 0", word(sign, mag)));
       end
 
-    // Reset released in each quarter of FS, and next to FREF edges
-    reset_case("reset release at 180 ns", 180.0);
-    reset_case("reset release at 680 ns", 680.0);
-    reset_case("reset release at 1180 ns", 1180.0);
-    reset_case("reset release at 1680 ns", 1680.0);
-    reset_case("reset release 1 ps after FREF", 1000.001);
-    reset_case("reset release 1 ps before FREF", 999.999);
+    // Reset inside a conversion, released in each quarter of FS and next to FREF edges
+    reset_case("reset release at 180 ns", 650.0, 180.0);
+    reset_case("reset release at 680 ns", 650.0, 680.0);
+    reset_case("reset release at 1180 ns", 650.0, 1180.0);
+    reset_case("reset release at 1680 ns", 650.0, 1680.0);
+    reset_case("reset release 1 ps after FREF", 650.0, 1000.001);
+    reset_case("reset release 1 ps before FREF", 650.0, 999.999);
+
+    // Reset before the read edge, after it, and for one FREF period only
+    reset_case("reset at 1200 ns, before the read", 1200.0, 680.0);
+    reset_case("reset at 1700 ns, before DV", 1700.0, 180.0);
+    reset_case("reset of 450 ns at 650 ns", 650.0, -2900.0);
 
     // Bench-wide checks
     convert(0.3, 0.3, 1000.0, 0.3, 0.0, sign, mag);
-    check("clear ends before ramp release", clear_late == 0 && clear_lead_min >= 2.0,
+    check("ramp release at FS rising", release_errors == 0 && releases > 500,
+          $sformatf("%0d releases, %0d away from an FS rising edge", releases, release_errors));
+    check("ramp reset at FS falling", assert_errors == 0,
+          $sformatf("%0d assertions away from an FS falling edge", assert_errors));
+    fewest_phase = release_phases[0];
+    foreach (release_phases[phase])
+      if (release_phases[phase] < fewest_phase) fewest_phase = release_phases[phase];
+    check("ramp release at every FC phase", fewest_phase > 20,
+          $sformatf("releases in 1 ns steps of FC phase: %0d %0d %0d %0d %0d", release_phases[0],
+                    release_phases[1], release_phases[2], release_phases[3], release_phases[4]));
+    check("clear ends before core release", clear_late == 0 && clear_lead_min >= 2.0,
           $sformatf("shortest lead %0.2f ns, %0d releases inside the clear", clear_lead_min,
                     clear_late));
     check("DV edges and held data", dv_errors == 0 && dv_pulses > 0,

@@ -79,7 +79,9 @@ def test_cosim_conversion(built):
     assert values["dv_late"] == 1
     assert values["ramp_high"] == 1
 
-    # FS rises at 2.5 us, the ramps are released on a falling FC edge after it, and DV
-    # rises one FS period later (the d_cosim output delay is 1 ns)
-    assert 2502.5 <= values["release_ns"] <= 2509.5
+    # FS rises at 2.5 us and releases the ramps on the same FREF edge, and DV rises one FS
+    # period later (the d_cosim output delay is 1 ns). Both flops see the same delay, so the
+    # release lands exactly one FS period ahead of DV, whatever the FC phase.
+    assert 2500.0 <= values["release_ns"] <= 2502.0
     assert 4500.0 <= values["dv_ns"] <= 4502.0
+    assert values["dv_ns"] - values["release_ns"] == pytest.approx(2000.0, abs=0.01)
