@@ -1,9 +1,18 @@
-comp_delay: eadc_comp delay, supply current and ramp loading at VIN = 0.3 V
+comp_delay: eadc_comp delay, supply current and ramp load at VIN = 0.3 V
 
-* supplies
+.include ../spice/eadc_mirror.sp
+
+* supplies, the comparator on its own source for its current
 vdd vdd 0 {vdd}
-vlogic vlogic 0 {vdd}
-ibias vdd ibias 0.5u
+vcomp vcomp 0 {vdd}
+
+* bias from a real mirror, 1 uA drawn out of IREF, gain code 7
+iref iref 0 1u
+rref iref 0 10g
+vgt_on gt_on 0 {vdd}
+vrp irp 0 0.3
+vrm irm 0 0.3
+xbias vdd 0 iref gt_on gt_on gt_on 0 irp irm pbias eadc_mirror
 
 * input through the pin's source impedance
 vpin vpin 0 0.3
@@ -13,19 +22,27 @@ cin vin 0 1p
 * ramp at 0.5 V/us from ground
 vramp ramp 0 pwl(0 0 100n 0 1300n 0.6)
 
-* trim code 0
-vot ot 0 0
+xdut vcomp 0 ramp vin out pbias 0 0 0 0 0 0 eadc_comp
+xload vdd 0 out 0 load_q eadc_pulse
 
-xdut vdd 0 ramp vin out ibias ot ot ot ot ot ot eadc_comp
-xload out 0 0 vlogic vlogic loadout sky130_fd_sc_hd__inv_1
+.option klu
+.tran 0.2n 1300n
 
-.tran 0.5n 1300n
+* delay from the crossing
 .meas tran tcross when v(ramp)=v(vin) cross=1
 .meas tran tout when v(out)='vdd/2' rise=1
 .meas tran delay_ns param='(tout-tcross)*1e9'
-.meas tran ibefore avg i(vdd) from=200n to=500n
-.meas tran iafter avg i(vdd) from=1000n to=1300n
+
+* supply current before and after the crossing
+.meas tran ibefore avg i(vcomp) from=200n to=500n
+.meas tran iafter avg i(vcomp) from=1000n to=1300n
 .meas tran idd_ua param='-min(ibefore,iafter)*1e6'
-.meas tran qramp integ i(vramp) from=100n to=1300n
-.meas tran ramp_cap_ff param='-qramp/0.6*1e15'
+
+* ramp load below (0.05 to 0.25 V), through (0.25 to 0.35 V) and above (0.35 to 0.55 V) the crossing
+.meas tran ibelow avg i(vramp) from=200n to=600n
+.meas tran ithrough avg i(vramp) from=600n to=800n
+.meas tran iabove avg i(vramp) from=800n to=1200n
+.meas tran ramp_load_below_ff param='-ibelow/0.5e6*1e15'
+.meas tran ramp_load_through_ff param='-ithrough/0.5e6*1e15'
+.meas tran ramp_load_above_ff param='-iabove/0.5e6*1e15'
 .end

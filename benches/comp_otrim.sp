@@ -1,16 +1,25 @@
-comp_otrim: eadc_comp trip point against VIN = 0.3 V at every OTRIM code
+comp_otrim: eadc_comp trip point of OUT against VIN = 0.3 V at every OTRIM code
+
+.include ../spice/eadc_mirror.sp
 
 vdd vdd 0 {vdd}
-vlogic vlogic 0 {vdd}
-ibias vdd ibias 0.5u
+
+* bias from a real mirror, 1 uA drawn out of IREF, gain code 7
+* After the first operating point IREF is held at the voltage the current source gave it. With the
+* current source alone every DC point falls back to gmin stepping, which is about 30 times slower.
+iref iref 0 1u
+rref iref 0 10g
+rhold iref hold 1e15
+vhold hold 0 0
+vgt_on gt_on 0 {vdd}
+vrp irp 0 0.3
+vrm irm 0 0.3
+xbias vdd 0 iref gt_on gt_on gt_on 0 irp irm pbias eadc_mirror
 
 vpin vpin 0 0.3
 xrin vpin vin 0 sky130_fd_pr__res_high_po w=1 l=61
 cin vin 0 1p
-
-* DC servo on RAMP: the loop holds the second-stage node at mid supply, which
-* puts RAMP at the trip point in one operating point per code.
-bramp ramp 0 v = 0.3 - 0.2 * (v(xdut.x) - vdd / 2)
+vramp ramp 0 0.3
 
 vot0 ot0 0 0
 vot1 ot1 0 0
@@ -19,13 +28,26 @@ vot3 ot3 0 0
 vot4 ot4 0 0
 vot5 ot5 0 0
 
-xdut vdd 0 ramp vin out ibias ot0 ot1 ot2 ot3 ot4 ot5 eadc_comp
-xload out 0 0 vlogic vlogic loadout sky130_fd_sc_hd__inv_1
+xdut vdd 0 ramp vin out pbias ot0 ot1 ot2 ot3 ot4 ot5 eadc_comp
+xload vdd 0 out 0 load_q eadc_pulse
 
 .control
-save v(ramp) v(vin)
+save v(out) v(xdut.load_input) v(iref)
 let supply = @vdd[dc]
-let offsets = vector(64)
+let half = supply / 2
+
+* hold IREF
+op
+let iref_volts = v(iref)
+alter vhold dc = iref_volts
+alter rhold = 1
+destroy all
+
+let trips = vector(64)
+let gain_code0 = 0
+let window_lo = 0.27
+let window_hi = 0.33
+let window_step = 0.0005
 let code = -32
 while code < 32
   * two's complement bits of the code
@@ -43,19 +65,50 @@ while code < 32
   alter vot4 dc = b4
   alter vot5 dc = b5
 
-  op
-  let trip = (v(ramp) - v(vin)) * 1000
-  set tripmv = $&trip
+  * coarse sweep near the last trip, widened when the trip lies outside
+  dc vramp $&window_lo $&window_hi $&window_step
+  let last = length(v(out)) - 1
+  if v(out)[0] gt half or v(out)[last] lt half
+    destroy all
+    dc vramp 0.25 0.35 0.0005
+  end
+  meas dc coarse when v(out)=$&half rise=1
+  let lo = coarse - 0.0003
+  let hi = coarse + 0.0003
+  set lovalue = $&lo
+  set hivalue = $&hi
+  destroy all
+
+  * fine sweep
+  dc vramp $lovalue $hivalue 0.00001
+  meas dc trip when v(out)=$&half rise=1
+  if code = 0
+    let trip_below = trip - 0.00002
+    let trip_above = trip + 0.00002
+    meas dc stage1_below find v(xdut.load_input) at=$&trip_below
+    meas dc stage1_above find v(xdut.load_input) at=$&trip_above
+    let gain = (stage1_above - stage1_below) / 0.00004
+    set gainvalue = $&gain
+  end
+  set tripvalue = $&trip
   setplot const
-  let offsets[code + 32] = $tripmv
+  let trips[code + 32] = $tripvalue
+  if code = 0
+    let gain_code0 = $gainvalue
+  end
+  let window_lo = trips[code + 32] - 0.0003
+  let window_hi = trips[code + 32] + 0.0008
+  let window_step = 0.0001
   destroy all
   let code = code + 1
 end
 
-* step figures
+* step and range, relative to code 0
+let offsets = (trips - trips[32]) * 1000
 let steps = offsets[1,63] - offsets[0,62]
 let step_max_mv = vecmax(steps)
 let step_min_mv = vecmin(steps)
+let step_mean_mv = (offsets[63] - offsets[0]) / 63
 let nonmonotonic_steps = 0
 let k = 0
 while k < 63
@@ -66,7 +119,7 @@ while k < 63
 end
 let range_lo_mv = offsets[0]
 let range_hi_mv = offsets[63]
-let offset_code0_mv = offsets[32]
-print step_max_mv step_min_mv nonmonotonic_steps range_lo_mv range_hi_mv offset_code0_mv
+let offset_code0_mv = (trips[32] - 0.3) * 1000
+print step_max_mv step_min_mv step_mean_mv nonmonotonic_steps range_lo_mv range_hi_mv offset_code0_mv gain_code0
 .endc
 .end

@@ -1,5 +1,7 @@
 * eadc_mirror gain code sweep
 
+.include ../spice/eadc_mirror.sp
+
 .param gt0=0 gt1=0 gt2=0 gt3=0 vout=0.3
 
 vdd VDD 0 {vdd}
@@ -19,7 +21,7 @@ vrp IRP VSS {vout}
 vrm IRM VSS {vout}
 
 * one comparator tail unit on PBIAS, drain at a tail's working level
-xunit unit_d PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit unit_d PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 vunit unit_d VSS {vdd - 0.3}
 
 xdut VDD VSS IREF GT0 GT1 GT2 GT3 IRP IRM PBIAS eadc_mirror

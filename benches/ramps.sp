@@ -1,6 +1,10 @@
-* eadc_ramps slope, pedestal and gain code for 0.5 V/us
+* eadc_ramps slope, pedestal and the gain code for 0.5 V/us, each ramp loaded by its comparator
 
+* eadc_ramps has no cell of its own in eadc.toml, and ramps.toml holds only the core, so each
+* configuration takes from these files what it does not supply itself.
 .include ../spice/eadc_ramps.sp
+.include ../spice/eadc_comp.sp
+.include ../spice/eadc_pulse.sp
 
 .param gt0=1 gt1=1 gt2=1 gt3=0
 
@@ -16,19 +20,26 @@ vg1 GT1 VSS {gt1*vdd}
 vg2 GT2 VSS {gt2*vdd}
 vg3 GT3 VSS {gt3*vdd}
 
-* ramp_rst through a kit inverter, released at 100 ns and set again at 1100 ns
-vrst rst_in VSS pwl(0 0 100n 0 100.2n {vdd} 1100n {vdd} 1100.2n 0)
+* ramp_rst through a kit inverter, released at 100 ns
+vrst rst_in VSS pwl(0 0 100n 0 100.2n {vdd})
 xrst rst_in VSS VSS VDD VDD RST sky130_fd_sc_hd__inv_1
 
-* comparator gates stood in for by 0.1 pF each
-cgp RAMPP VSS 0.1p
-cgm RAMPM VSS 0.1p
+xdut VDD VSS IREF GT0 GT1 GT2 GT3 RST RAMPP RAMPM PBIAS eadc_ramps
 
-* comparator bias diodes
-xdp IBP IBP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdm IBM IBM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* comparator inputs at 0.3 V through the pin's source impedance
+vpin vpin VSS 0.3
+xrinp vpin vinp VSS sky130_fd_pr__res_high_po w=1 l=61
+xrinm vpin vinm VSS sky130_fd_pr__res_high_po w=1 l=61
+cinp vinp VSS 1p
+cinm vinm VSS 1p
 
-xdut VDD VSS IREF GT0 GT1 GT2 GT3 RST RAMPP RAMPM IBP IBM eadc_ramps
+* comparators and pulse formers
+xcompp VDD VSS RAMPP vinp cmpp PBIAS VSS VSS VSS VSS VSS VSS eadc_comp
+xcompm VDD VSS RAMPM vinm cmpm PBIAS VSS VSS VSS VSS VSS VSS eadc_comp
+xpulsep VDD VSS cmpp RST pulsep eadc_pulse
+xpulsem VDD VSS cmpm RST pulsem eadc_pulse
+
+.option klu
 
 .control
 set num_threads=1
@@ -41,15 +52,13 @@ let codes[2] = 7
 let codes[3] = 11
 let codes[4] = 15
 let slopes = vector(5)
-let slope_p_vus = 0
-let slope_m_vus = 0
-let v_1000_p = 0
-let v_1000_m = 0
-let pedestal_p_mv = 0
-let pedestal_m_mv = 0
+let chords = vector(5)
 let index = 0
 
-* slope at each code, 200 ns to 800 ns after release
+* slopes at each code
+* The chord from 200 to 800 ns after release passes the crossing at 0.3 V, where the comparator's
+* gate load changes, so the gain code is taken from the slope below the crossing, which sets the LSB.
+* That slope runs from 200 ns after release to the ramp's arrival at 0.25 V.
 while index < 5
   let code = codes[index]
   let b0 = code - 2*floor(code/2)
@@ -61,52 +70,65 @@ while index < 5
   alterparam gt2 = $&b2
   alterparam gt3 = $&b3
   reset
-  tran 1n 1110n 0 5n
+  tran 1n 920n 0 5n
   meas tran t_rel when v(rst)=0.9 fall=1
   let t_a = t_rel + 200n
   let t_b = t_rel + 800n
-  let t_end = t_rel + 1000n
-  let t_ped = t_rel - 2n
+  let t_held = t_rel - 2n
   meas tran vp_a find v(rampp) at=$&t_a
   meas tran vp_b find v(rampp) at=$&t_b
   meas tran vm_a find v(rampm) at=$&t_a
   meas tran vm_b find v(rampm) at=$&t_b
-  let const.slopes[const.index] = (vp_b - vp_a)/0.6u/1meg
+  meas tran tp_low when v(rampp)=0.25 rise=1
+  meas tran tm_low when v(rampm)=0.25 rise=1
+  let slope_p = (0.25 - vp_a)/(tp_low - t_a)/1meg
+  let slope_m = (0.25 - vm_a)/(tm_low - t_a)/1meg
+  let chord_p = (vp_b - vp_a)/0.6u/1meg
+  let chord_m = (vm_b - vm_a)/0.6u/1meg
+  echo slope_p_code{$&code}_vus = $&slope_p
+  echo slope_m_code{$&code}_vus = $&slope_m
+  echo chord_p_code{$&code}_vus = $&chord_p
+  echo chord_m_code{$&code}_vus = $&chord_m
+  let const.slopes[const.index] = (slope_p + slope_m)/2
+  let const.chords[const.index] = (chord_p + chord_m)/2
+
+  * pedestal at GTRIM 7: the level held before release and the below-crossing line at release
   if const.code = 7
-    meas tran vp_end find v(rampp) at=$&t_end
-    meas tran vm_end find v(rampm) at=$&t_end
-    meas tran vp_ped find v(rampp) at=$&t_ped
-    meas tran vm_ped find v(rampm) at=$&t_ped
-    let const.slope_p_vus = (vp_b - vp_a)/0.6u/1meg
-    let const.slope_m_vus = (vm_b - vm_a)/0.6u/1meg
-    let const.v_1000_p = vp_end
-    let const.v_1000_m = vm_end
-    let const.pedestal_p_mv = vp_ped*1000
-    let const.pedestal_m_mv = vm_ped*1000
+    meas tran vp_held find v(rampp) at=$&t_held
+    meas tran vm_held find v(rampm) at=$&t_held
+    let held_p_mv = vp_held*1000
+    let held_m_mv = vm_held*1000
+    let pedestal_p_mv = (vp_a - slope_p*1meg*200n)*1000
+    let pedestal_m_mv = (vm_a - slope_m*1meg*200n)*1000
+    print held_p_mv held_m_mv pedestal_p_mv pedestal_m_mv
   end
   setplot const
   let index = index + 1
 end
 
-* code for 0.5 V/us, linear between the two codes around it
-let gtrim_for_half = -1
-let index = 0
-while index < 4
-  let s0 = slopes[index]
-  let s1 = slopes[index + 1]
-  if s0 <= 0.5
-    if s1 > 0.5
-      let gtrim_for_half = codes[index] + (0.5 - s0)/(s1 - s0)*(codes[index + 1] - codes[index])
-    end
+* gain code for 0.5 V/us
+* Linear between the two codes around it, and extrapolated from the end pair when the range
+* misses, so that the margin then reads negative.
+let gtrim_needed = codes[3] + (0.5 - slopes[3])/(slopes[4] - slopes[3])*(codes[4] - codes[3])
+let gtrim_needed_chord = codes[3] + (0.5 - chords[3])/(chords[4] - chords[3])*(codes[4] - codes[3])
+let index = 3
+while index > 0
+  let index = index - 1
+  if slopes[index + 1] > 0.5
+    let gtrim_needed = codes[index] + (0.5 - slopes[index])/(slopes[index + 1] - slopes[index])*(codes[index + 1] - codes[index])
   end
-  let index = index + 1
+  if chords[index + 1] > 0.5
+    let gtrim_needed_chord = codes[index] + (0.5 - chords[index])/(chords[index + 1] - chords[index])*(codes[index + 1] - codes[index])
+  end
 end
-
-let slope_mismatch_pct = 100*(slope_p_vus/slope_m_vus - 1)
-let slope_code0_vus = slopes[0]
-let slope_code15_vus = slopes[4]
-print slope_p_vus slope_m_vus slope_mismatch_pct
-print v_1000_p v_1000_m pedestal_p_mv pedestal_m_mv
-print slope_code0_vus slope_code15_vus gtrim_for_half
+let gtrim_margin = gtrim_needed
+if 15 - gtrim_needed < gtrim_margin
+  let gtrim_margin = 15 - gtrim_needed
+end
+let gtrim_margin_chord = gtrim_needed_chord
+if 15 - gtrim_needed_chord < gtrim_margin_chord
+  let gtrim_margin_chord = 15 - gtrim_needed_chord
+end
+print gtrim_needed gtrim_margin gtrim_needed_chord gtrim_margin_chord
 .endc
 .end

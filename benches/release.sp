@@ -1,5 +1,7 @@
 * Ramp release at the core against the end of the sign-detector clear
 
+.include ../spice/eadc_tgate.sp
+
 vdd VDD 0 {vdd}
 vss VSS 0 0
 .option klu

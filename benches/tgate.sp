@@ -1,5 +1,7 @@
 * eadc_tgate on-resistance and leakage
 
+.include ../spice/eadc_tgate.sp
+
 .param rst=1 va=0.05
 
 vdd VDD 0 {vdd}

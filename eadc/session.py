@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 CODE_MODELS = ("spice2poly", "analog", "digital", "xtradev", "xtraevt", "table")
-FAILURE = re.compile(r"^\s*(error\b|error:|fatal)|doanalyses:|too many iterations without convergence|timestep too small|interrupted due to error|simulation\(s\) aborted|"
+FAILURE = re.compile(r"^\s*(error\b|error:|fatal)|doanalyses:(?! *pause requested)|too many iterations without convergence|timestep too small|interrupted due to error|simulation\(s\) aborted|"
                      r"no such command|is not a valid .* line|unable to open input file|undefined parameter|"
                      r"could not find a valid modelname|too (few|many) parameters for subcircuit|no such vector", re.I)
 
@@ -104,10 +104,19 @@ class Session:
         """Run the transient on to stop_s, starting it on the first call."""
         self.command("delete all")
         self.command(f"stop when time > {stop_s:.12g}")
-        if self.stopped_at is None:
-            self.command(f"tran {step_s:.6g} {limit_s:.6g}")
-        else:
-            self.command("resume")
+        before = len(self.failures)
+        try:
+            self.command(f"tran {step_s:.6g} {limit_s:.6g}" if self.stopped_at is None else "resume")
+        except SimulationError:
+            # ngspice reports a pause with the last stored error message, if any, so a step that was
+            # rejected and then retried can make a pause read as a failure. Only a pause at the stop
+            # time with no other complaint is taken as one.
+            complaints = self.failures[before:]
+            if not complaints or not all(line.startswith("doAnalyses:") for line in complaints):
+                raise
+            if self.vector("time")[-1] < stop_s:
+                raise
+            self.failures[before:] = []
         end = self.vector("time")[-1]
         if end < stop_s:
             raise SimulationError(f"the transient ended at {end:.6g} s, before {stop_s:.6g} s")

@@ -1,5 +1,6 @@
 """Sizes of eadc_comp from gm/ID tables, printed beside the values in spice/eadc_comp.sp."""
 
+import math
 import re
 import sys
 
@@ -7,69 +8,83 @@ from eadc import gmid
 
 NETLIST = gmid.ROOT / "spice" / "eadc_comp.sp"
 
-# targets
-AVT_PFET = 5.86e-3 * 1e-6          # V m, pfet_01v8
-PAIR_SIGMA = 0.535e-3              # V, one device, from the 2.2 mV pair line shared by both sides
-SIDE_CURRENT = 1.0e-6              # A per input device at balance
-TRIM_STEP = 0.37e-3                # V per code
+# kit Vth mismatch coefficients of the bins used, V um
+SLOPE_PFET = 5.856e-3
+SLOPE_NFET = 3.356e-3
+
+# offset lines of one comparator, V
+PAIR_LINE = 0.75e-3
+LOAD_LINE = 0.5e-3
+
+# operating point
+UNIT_CURRENT = 124e-9              # one PBIAS unit at IREF = 1 uA
+TRIM_STEP = 0.33e-3                # V per code at tt, two trim units a code
 VDD_MIN = 1.62
 VIN_HIGH = 0.38
-RES_SHEET = 325.0                  # ohm per square, res_high_po
-DEGENERATION_LENGTH = 45.0         # um at w = 1
 
 
 def netlist_sizes():
-    """Return {instance: {w, l}} read from the comparator netlist."""
+    """Return {instance: {w, l, nf}} and the count of tail units, read from the comparator netlist."""
     sizes = {}
     for line in NETLIST.read_text().splitlines():
-        match = re.match(r"^(x\w+)\s.*?\bw=([\d.]+)\s+l=([\d.]+)", line)
+        match = re.match(r"^(x\w+)\s.*?\bw=([\d.]+)\s+l=([\d.]+)(?:\s+nf=(\d+))?", line)
         if match:
-            sizes[match.group(1)] = {"w": float(match.group(2)), "l": float(match.group(3))}
+            sizes[match.group(1)] = {"w": float(match.group(2)), "l": float(match.group(3)),
+                                     "nf": int(match.group(4) or 1)}
     return sizes
 
 
 def main():
     sizes = netlist_sizes()
-    if "xmpa" not in sizes:
-        raise RuntimeError(f"no input pair in {NETLIST}")
-    pair = sizes["xmpa"]
+    for name in ("xpair_input", "xload_copy", "xtail", "xdac_diode"):
+        if name not in sizes:
+            raise RuntimeError(f"no {name} in {NETLIST}")
+    pair, load = sizes["xpair_input"], sizes["xload_copy"]
+    tail_units = sizes["xtail"]["nf"]
+    reference_units = sizes["xdac_diode"]["nf"]
+    side_current = tail_units * UNIT_CURRENT / 2
 
-    # pair area from the offset line
-    area = (AVT_PFET / PAIR_SIGMA) ** 2 * 1e12
+    # pair area from its line, for the difference of the two devices
+    pair_area = 2 * (SLOPE_PFET / PAIR_LINE) ** 2
 
-    # operating point of the pair at tt and at ss_cold
-    typical = gmid.sweep("pfet_01v8", pair["l"], w=pair["w"], corner="tt", temp=27, vds=0.6)
-    cold = gmid.sweep("pfet_01v8", pair["l"], w=pair["w"], corner="ss", temp=-40, vds=0.6)
-    hot = gmid.sweep("pfet_01v8", pair["l"], w=pair["w"], corner="ff", temp=85, vds=0.6)
-    gm_id = {name: gmid.at(table, "id", SIDE_CURRENT, "gm_id")
-             for name, table in (("tt", typical), ("ss_cold", cold), ("ff_hot", hot))}
-    vsg_cold = gmid.at(cold, "id", SIDE_CURRENT, "vgs")
+    # pair at tt, ss_cold and ff_hot, well tied to the source
+    finger = pair["w"] / pair["nf"]
+    tables = {name: gmid.sweep("pfet_01v8", pair["l"], w=finger, corner=corner, temp=temp, vds=0.3)
+              for name, corner, temp in (("tt", "tt", 27), ("ss_cold", "ss", -40), ("ff_hot", "ff", 85))}
+    finger_current = side_current / pair["nf"]
+    gm_id = {name: gmid.at(table, "id", finger_current, "gm_id") for name, table in tables.items()}
+    vsg_cold = gmid.at(tables["ss_cold"], "id", finger_current, "vgs")
+    gm_pair = gm_id["tt"] * side_current
 
-    # degeneration and trim unit
-    resistance = RES_SHEET * DEGENERATION_LENGTH
-    gm = gm_id["tt"] * SIDE_CURRENT
-    unit = TRIM_STEP / (2 * (1 / gm + resistance))
-    headroom = VDD_MIN - VIN_HIGH - vsg_cold - SIDE_CURRENT * resistance
+    # load mirror area: its Vt difference reaches the input through gm_load over gm_pair
+    load_table = gmid.sweep("nfet_01v8", load["l"], w=load["w"], corner="tt", temp=27, vds=0.3)
+    gm_load = gmid.at(load_table, "id", side_current, "gm_id") * side_current
+    load_area = 2 * (SLOPE_NFET * gm_load / gm_pair / LOAD_LINE) ** 2
 
-    # step spread over corners, first order
-    spread = {}
-    for name, value in gm_id.items():
-        scale = {"tt": 1.0, "ss_cold": 1.138, "ff_hot": 0.852}[name]
-        spread[name] = 2 * unit * (1 / (value * SIDE_CURRENT) + resistance * scale) * 1e3
+    # trim unit, two units a code step
+    trim_unit = TRIM_STEP * gm_pair / 2
+    trim_steps = {name: 2 * trim_unit / (value * side_current) * 1e3
+                  for name, value in gm_id.items()}
 
     rows = [
-        ("pair area per device", f"{area:.0f} um2", f"{pair['w'] * pair['l']:.0f} um2 (xmpa {pair['w']:g}/{pair['l']:g})"),
-        ("pair gm/ID tt, ss_cold, ff_hot", " ".join(f"{v:.1f}" for v in gm_id.values()) + " 1/V", ""),
-        ("pair Vsg at ss_cold", f"{vsg_cold:.3f} V", ""),
-        ("degeneration", f"{resistance / 1e3:.1f} kohm", f"xra l={sizes['xra']['l']:g}" if "xra" in sizes else "missing"),
-        ("tail headroom at VIN 0.38 V, ss_cold", f"{headroom * 1e3:.0f} mV", f"xmp1 {sizes['xmp1']['w']:g}/{sizes['xmp1']['l']:g}"),
-        ("trim unit current", f"{unit * 1e9:.2f} nA", f"xmp6 {sizes['xmp6']['w']:g}/{sizes['xmp6']['l']:g}, 32 units in xmnd"),
-        ("trim step tt, ss_cold, ff_hot", " ".join(f"{v:.3f}" for v in spread.values()) + " mV", "first order, res corners included"),
+        ("pair area per device", f"{pair_area:.0f} um2",
+         f"{pair['w'] * pair['l']:.0f} um2 (xpair_input {pair['w']:g}/{pair['l']:g}, nf={pair['nf']})"),
+        ("pair current per side", f"{side_current * 1e6:.2f} uA", f"{tail_units} tail units of {UNIT_CURRENT * 1e9:.0f} nA"),
+        ("pair gm/ID tt, ss_cold, ff_hot", " ".join(f"{value:.1f}" for value in gm_id.values()) + " 1/V", ""),
+        ("load mirror area", f"{load_area:.0f} um2",
+         f"{load['w'] * load['l']:.0f} um2 (xload_copy {load['w']:g}/{load['l']:g})"),
+        ("tail Vsd at VIN 0.38 V, ss_cold", f"{(VDD_MIN - VIN_HIGH - vsg_cold) * 1e3:.0f} mV", "pair Vsg with no body effect"),
+        ("trim unit current", f"{trim_unit * 1e9:.2f} nA",
+         f"{UNIT_CURRENT / reference_units * 1e9:.2f} nA ({reference_units} reference units share one tail unit)"),
+        ("trim step tt, ss_cold, ff_hot", " ".join(f"{value:.3f}" for value in trim_steps.values()) + " mV",
+         "first order, at the sized unit"),
     ]
     width = max(len(row[0]) for row in rows)
     print(f"{'quantity':<{width}}  {'sized':<22}  netlist")
     for name, value, used in rows:
         print(f"{name:<{width}}  {value:<22}  {used}")
+    if not math.isfinite(pair_area + load_area + trim_unit):
+        return 1
     return 0
 
 

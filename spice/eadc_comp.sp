@@ -1,95 +1,92 @@
-* eadc_comp: PMOS-input two-stage ramp comparator with offset-trim DAC
-.subckt eadc_comp VDD VSS RAMP VIN OUT IBIAS OT0 OT1 OT2 OT3 OT4 OT5
+* eadc_comp: PMOS-input ramp comparator, single-mirror first stage with offset trim
+.subckt eadc_comp VDD VSS RAMP VIN OUT PBIAS OT0 OT1 OT2 OT3 OT4 OT5
 
-* bias from IBIAS
-xmn0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for 0.5 uA, long for mirror accuracy
-xmn1 PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA into the tail diode
-xmp0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail reference, weak inversion for a small Vdsat
-xmp1 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.80 pd=17.2 ps=21.5 $ tail about 1.8 uA, wide for a Vdsat near 0.1 V at ss_cold
+* tail, 32 units of 124 nA
+* Every ratio here is built from the PBIAS diode's own unit, 4/2, or from the 1/4 trim unit, so the
+* kit's width-dependent threshold shift cancels. Units of one branch are written as one device with
+* a finger a unit: the same gate area in one mismatch draw, and far fewer nodes to simulate.
+xtail tail PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=32 ad={16*4*0.29} as={17*4*0.29} pd={16*2*(4+0.29)} ps={17*2*(4+0.29)} $ 32 tail units
 
 * input pair
-* The n-well is tied to CS, so the pair has no body effect and keeps the
-* lowest source-gate voltage. The degeneration resistors make part of the
-* trim step follow a resistor ratio, which offsets the gm/ID drift over corners.
-xmpa DA RAMP SA CS sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=35 ps=44 $ 120 um2 for 0.53 mV sigma Vt, L = 1 for headroom
-xmpb DB VIN SB CS sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=35 ps=44 $ matched to xmpa
-xra CS SA VSS sky130_fd_pr__res_high_po w=1 l=45 $ 15 kohm, gm*R about 0.3
-xrb CS SB VSS sky130_fd_pr__res_high_po w=1 l=45 $ matched to xra
+* The pair sits in its own n-well tied to the tail, so there is no body effect and the tail keeps
+* its current up to VIN = 0.38 V at ss_cold. 120 um2 a device gives 0.76 mV sigma for the pair.
+xpair_ramp pair_ramp RAMP tail tail sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad={4*15*0.29} as={5*15*0.29} pd={4*2*(15+0.29)} ps={5*2*(15+0.29)} $ 120/1, weak inversion, 15 um fingers
+xpair_input pair_input VIN tail tail sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad={4*15*0.29} as={5*15*0.29} pd={4*2*(15+0.29)} ps={5*2*(15+0.29)} $ matched to xpair_ramp
 
-* first-stage diode loads
-xmna DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion keeps load gm below the pair gm
-xmnb DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmna
+* drain cascodes
+* Gates on VIN, so the pair's drains follow the input and both pair devices keep Vsd = Vsg(pair) - Vsg(lvt),
+* about 0.2 to 0.3 V, at every input level. The ramp side's drain then holds still below the crossing,
+* which keeps the Miller part off the ramp load. The cascodes share the pair's well.
+xcas_ramp load_ramp RAMP pair_ramp tail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ long enough that load_input can rise to about 0.55 V at ff_hot, VIN = 0.22 V
+xcas_input load_input VIN pair_input tail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ matched to xcas_ramp
 
-* load floor currents
-* A fixed 0.25 uA into each load keeps the off side's diode from collapsing
-* while the ramp is far below VIN, so it has little to recover at the crossing.
-xmpfa DA PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmp0
-xmpfb DB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmp0
+* load mirror
+* The ramp side's diode carries the current before the crossing, so it never collapses, and a copy of
+* it meets the VIN side's current at load_input, the high-impedance output of the first stage.
+xload_ramp load_ramp load_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ 16 um2 and gm/ID near 7.5, 0.5 mV at the input
+xload_copy load_input load_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ matched to xload_ramp
 
-* second stage
-xmn2b PD DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of the VIN side
-xmp2 PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp3 X PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up follows the VIN side
-xmn3a X DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down follows the RAMP side
+* second stage and output
+xstage2 stage2 load_input VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ lvt, trips near 0.38 V at ff_hot and 0.54 V at ss_cold, small gate on load_input
+xstage2_load1 stage2 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ tail unit
+xout_n OUT stage2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xout_p OUT stage2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
 
-* output buffer
-xmn4 XB X VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong NMOS sets a low threshold, so X swings less
-xmp4 XB X VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmn5 OUT XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp5 OUT XB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* trim reference, one tail unit turned by an NMOS pair into 24 PMOS units, 5.2 nA a unit
+xdac_ref dac_ref PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ tail unit
+xdac_ref_diode dac_ref dac_ref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xdac_ref_copy dac_bias dac_ref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ its error scales the step only
+xdac_diode dac_bias dac_bias VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 nf=24 ad={12*1*0.29} as={13*1*0.29} pd={12*2*(1+0.29)} ps={13*2*(1+0.29)} $ 24 trim units, two units a code step of about 0.3 mV
 
-* trim DAC reference
-xmp6 DN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=2 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ sets the unit and so the trim step
-xmnd DN DN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=32 ad=4.64 as=4.93 pd=41.3 ps=43.9 $ 32 units of w = 1
+* trim bits, bit k has 2^k units
+xdac0 dac_bit0 dac_bias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xdac1 dac_bit1 dac_bias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=2 ad={1*1*0.29} as={2*1*0.29} pd={1*2*(1+0.29)} ps={2*2*(1+0.29)}
+xdac2 dac_bit2 dac_bias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=4 ad={2*1*0.29} as={3*1*0.29} pd={2*2*(1+0.29)} ps={3*2*(1+0.29)}
+xdac3 dac_bit3 dac_bias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=8 ad={4*1*0.29} as={5*1*0.29} pd={4*2*(1+0.29)} ps={5*2*(1+0.29)}
+xdac4 dac_bit4 dac_bias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=16 ad={8*1*0.29} as={9*1*0.29} pd={8*2*(1+0.29)} ps={9*2*(1+0.29)}
+xdac5 dac_bit5 dac_bias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=32 ad={16*1*0.29} as={17*1*0.29} pd={16*2*(1+0.29)} ps={17*2*(1+0.29)}
 
-* trim DAC sources, bit k is 2^k units
-* The unit is 1 um wide because a 0.5 um unit carried about a quarter more
-* current per width than the wide bits and bent the step.
-xmu0 N0 DN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu1 N1 DN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xmu2 N2 DN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xmu3 N3 DN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=1.16 as=1.45 pd=10.3 ps=12.9
-xmu4 N4 DN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=16 ad=2.32 as=2.61 pd=20.6 ps=23.2
-xmu5 N5 DN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=32 ad=4.64 as=4.93 pd=41.3 ps=43.9
-
-* trim DAC steering
-* Bits 0 to 4 pull from the VIN side when set and bit 5 pulls from the RAMP
-* side when set, so the side difference is 2*code+1 units and the trim stays
-* monotonic through the two's-complement wrap.
-xms0b DB OT0 N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms0a DA OB0 N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms1b DB OT1 N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms1a DA OB1 N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms2b DB OT2 N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms2a DA OB2 N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms3b DB OT3 N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms3a DA OB3 N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms4b DB OT4 N4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms4a DA OB4 N4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms5a DA OT5 N5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms5b DB OB5 N5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* trim steering
+* The units source into the pair's drains, where the cascodes keep their capacitance off load_input
+* and the pair's current never has to refill a node that a sink has pulled down. A set bit 0 to 4
+* feeds its units to the ramp side and a clear one to the VIN side. Bit 5 is the other way round,
+* so the ramp side carries 2*code+1 units more than the VIN side, the trip level rises with the
+* code and the step stays even through the two's-complement wrap.
+xsteer0_ramp pair_ramp ot_n0 dac_bit0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xsteer0_input pair_input OT0 dac_bit0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xsteer1_ramp pair_ramp ot_n1 dac_bit1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xsteer1_input pair_input OT1 dac_bit1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xsteer2_ramp pair_ramp ot_n2 dac_bit2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xsteer2_input pair_input OT2 dac_bit2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xsteer3_ramp pair_ramp ot_n3 dac_bit3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xsteer3_input pair_input OT3 dac_bit3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xsteer4_ramp pair_ramp ot_n4 dac_bit4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xsteer4_input pair_input OT4 dac_bit4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xsteer5_ramp pair_ramp OT5 dac_bit5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xsteer5_input pair_input ot_n5 dac_bit5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
 * trim bit inverters
-xmi0n OB0 OT0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi0p OB0 OT0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi1n OB1 OT1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi1p OB1 OT1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi2n OB2 OT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi2p OB2 OT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi3n OB3 OT3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi3p OB3 OT3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi4n OB4 OT4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi4p OB4 OT4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi5n OB5 OT5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi5p OB5 OT5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv0_n ot_n0 OT0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xinv0_p ot_n0 OT0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xinv1_n ot_n1 OT1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xinv1_p ot_n1 OT1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xinv2_n ot_n2 OT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xinv2_p ot_n2 OT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xinv3_n ot_n3 OT3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xinv3_p ot_n3 OT3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xinv4_n ot_n4 OT4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xinv4_p ot_n4 OT4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xinv5_n ot_n5 OT5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xinv5_p ot_n5 OT5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
 * estimated wire loads
-cwcs CS VSS 5f
-cwda DA VSS 3f
-cwdb DB VSS 3f
-cwpd PD VSS 1f
-cwx X VSS 1f
-cwxb XB VSS 1f
-cwdn DN VSS 2f
+cw_tail tail VSS 10f
+cw_pair_ramp pair_ramp VSS 5f
+cw_pair_input pair_input VSS 5f
+cw_load_ramp load_ramp VSS 3f
+cw_load_input load_input VSS 2f
+cw_stage2 stage2 VSS 1f
+cw_dac_bias dac_bias VSS 5f
+cw_dac_ref dac_ref VSS 2f
 
 .ends eadc_comp

@@ -28,14 +28,14 @@ xr18a r_s3 IREF VDD VDD eadc_mirror_cell
 xr18b r_s4 IREF r_s3 VDD eadc_mirror_cell
 xr18c r_d IREF r_s4 VDD eadc_mirror_cell
 * cascode at 10 um/uA, the density of every cascode here
-xrc IREF IREF r_d VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xrc IREF IREF r_d VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 
 * Ramp P base, 13 1/3 cells (0.80 uA)
 xpb p_base IREF VDD VDD eadc_mirror_cell units=13
 xpb14a p_bs1 IREF VDD VDD eadc_mirror_cell
 xpb14b p_bs2 IREF p_bs1 VDD eadc_mirror_cell
 xpb14c p_base IREF p_bs2 VDD eadc_mirror_cell
-xpbc IRP IREF p_base VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpbc IRP IREF p_base VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 
 * Ramp P legs, 0.03 0.06 0.12 0.24 uA
 xp0a p_s0 IREF VDD VDD eadc_mirror_cell
@@ -44,28 +44,28 @@ xp1 p_leg1 IREF VDD VDD eadc_mirror_cell
 xp2 p_leg2 IREF VDD VDD eadc_mirror_cell units=2
 xp3 p_leg3 IREF VDD VDD eadc_mirror_cell units=4
 * bit 0 cascode at the minimum width, above the common density
-xp0c p_cas0 IREF p_leg0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp1c p_cas1 IREF p_leg1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xp2c p_cas2 IREF p_leg2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xp3c p_cas3 IREF p_leg3 VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xp0c p_cas0 IREF p_leg0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xp1c p_cas1 IREF p_leg1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}
+xp2c p_cas2 IREF p_leg2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}
+xp3c p_cas3 IREF p_leg3 VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad={2.4*0.29} as={2.4*0.29} pd={2*(2.4+0.29)} ps={2*(2.4+0.29)}
 
 * Ramp P steering, off legs go to VSS
 * L = 1 um keeps the off switches below 1 pA at ff_hot.
-xp0on p_cas0 on0 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp0off p_cas0 off0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp1on p_cas1 on1 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp1off p_cas1 off1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp2on p_cas2 on2 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp2off p_cas2 off2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp3on p_cas3 on3 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp3off p_cas3 off3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp0on p_cas0 on0 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xp0off p_cas0 off0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xp1on p_cas1 on1 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xp1off p_cas1 off1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xp2on p_cas2 on2 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xp2off p_cas2 off2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xp3on p_cas3 on3 IRP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xp3off p_cas3 off3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
 * Ramp M base, 13 1/3 cells (0.80 uA)
 xmb m_base IREF VDD VDD eadc_mirror_cell units=13
 xmb14a m_bs1 IREF VDD VDD eadc_mirror_cell
 xmb14b m_bs2 IREF m_bs1 VDD eadc_mirror_cell
 xmb14c m_base IREF m_bs2 VDD eadc_mirror_cell
-xmbc IRM IREF m_base VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmbc IRM IREF m_base VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 
 * Ramp M legs
 xm0a m_s0 IREF VDD VDD eadc_mirror_cell
@@ -73,58 +73,58 @@ xm0b m_leg0 IREF m_s0 VDD eadc_mirror_cell
 xm1 m_leg1 IREF VDD VDD eadc_mirror_cell
 xm2 m_leg2 IREF VDD VDD eadc_mirror_cell units=2
 xm3 m_leg3 IREF VDD VDD eadc_mirror_cell units=4
-xm0c m_cas0 IREF m_leg0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1c m_cas1 IREF m_leg1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xm2c m_cas2 IREF m_leg2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xm3c m_cas3 IREF m_leg3 VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm0c m_cas0 IREF m_leg0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xm1c m_cas1 IREF m_leg1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}
+xm2c m_cas2 IREF m_leg2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}
+xm3c m_cas3 IREF m_leg3 VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad={2.4*0.29} as={2.4*0.29} pd={2*(2.4+0.29)} ps={2*(2.4+0.29)}
 
 * Ramp M steering
-xm0on m_cas0 on0 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm0off m_cas0 off0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1on m_cas1 on1 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1off m_cas1 off1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm2on m_cas2 on2 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm2off m_cas2 off2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm3on m_cas3 on3 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm3off m_cas3 off3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm0on m_cas0 on0 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xm0off m_cas0 off0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xm1on m_cas1 on1 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xm1off m_cas1 off1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xm2on m_cas2 on2 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xm2off m_cas2 off2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xm3on m_cas3 on3 IRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xm3off m_cas3 off3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
 * Comparator bias reference, shared by both comparators
 * 0.5 uA from a stack of four W = 8.4 um devices (8 fingers of 1.05 um, 8.4 cells' worth) is turned
 * by a 1:1 NMOS pair into the diode of four tail units. Every PMOS current source of either
 * comparator is one more tail unit (pfet_01v8 4/2) on PBIAS, 125 nA a unit, so the two comparators'
 * currents differ only by the mismatch of their own units.
-xb1 b_1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
-xb2 b_2 IREF b_1 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
-xb3 b_3 IREF b_2 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
-xb4 b_d IREF b_3 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad=1.37 as=1.62 pd=11.7 ps=14.5
-xbc nbias IREF b_d VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xnbd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnbc PBIAS nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpu1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpu2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpu3 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpu4 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1 b_1 IREF VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad={4*8.4/8*0.29} as={5*8.4/8*0.29} pd={4*2*(8.4/8+0.29)} ps={5*2*(8.4/8+0.29)}
+xb2 b_2 IREF b_1 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad={4*8.4/8*0.29} as={5*8.4/8*0.29} pd={4*2*(8.4/8+0.29)} ps={5*2*(8.4/8+0.29)}
+xb3 b_3 IREF b_2 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad={4*8.4/8*0.29} as={5*8.4/8*0.29} pd={4*2*(8.4/8+0.29)} ps={5*2*(8.4/8+0.29)}
+xb4 b_d IREF b_3 VDD sky130_fd_pr__pfet_01v8 w=8.4 l=20 nf=8 ad={4*8.4/8*0.29} as={5*8.4/8*0.29} pd={4*2*(8.4/8+0.29)} ps={5*2*(8.4/8+0.29)}
+xbc nbias IREF b_d VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}
+xnbd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xnbc PBIAS nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xpu1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xpu2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xpu3 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xpu4 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 * PBIAS decoupling, so that one comparator's tail kicking the line at its crossing does not move the other's
-xpdec VDD PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xpdec VDD PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 
 * GTRIM decode
 * Two inverters a bit give the true and inverted switch gates, so a GT pin sees one small input.
 * The codes are static, so L = 0.5 um is used to cut the leakage at ff_hot.
-xi0n off0 GT0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi0p off0 GT0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xj0n on0 off0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xj0p on0 off0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xi1n off1 GT1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi1p off1 GT1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xj1n on1 off1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xj1p on1 off1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xi2n off2 GT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi2p off2 GT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xj2n on2 off2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xj2p on2 off2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xi3n off3 GT3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi3p off3 GT3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xj3n on3 off3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xj3p on3 off3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi0n off0 GT0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xi0p off0 GT0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xj0n on0 off0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xj0p on0 off0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xi1n off1 GT1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xi1p off1 GT1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xj1n on1 off1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xj1p on1 off1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xi2n off2 GT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xi2p off2 GT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xj2n on2 off2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xj2p on2 off2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xi3n off3 GT3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xi3p off3 GT3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xj3n on3 off3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xj3p on3 off3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
 
 .ends eadc_mirror

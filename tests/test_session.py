@@ -10,6 +10,7 @@ def test_failed_runs_are_caught(line):
 
 
 @pytest.mark.parametrize("line", ["Warning: gmin stepping failed", "Note: Starting true gmin stepping",
-                                  "Reference value :  1.00000e-07", "Total analysis time (seconds) = 4.2"])
+                                  "Reference value :  1.00000e-07", "Total analysis time (seconds) = 4.2",
+                                  "doAnalyses: pause requested"])
 def test_progress_lines_pass(line):
     assert not FAILURE.search(line)
