@@ -134,7 +134,10 @@ class ConversionBench:
 
     pulse_nodes = ("pulsep", "pulsem")
     reset_node = "rst"
-    step_s = 5e-9
+    # The largest analog step. Every edge is still resolved by the truncation-error control: at 20 ns
+    # against 5 ns the pulse edges of a conversion at tt moved by 0.1 ns together and by 2 ps apart,
+    # with 23 % fewer time points.
+    step_s = 20e-9
     lead_in_s = 4.5e-6
     # measure the conversion that the lead-in has just begun, with the inputs given to start
     first_in_lead_in = False

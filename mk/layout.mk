@@ -3,9 +3,11 @@
 PYTHON ?= python3
 LAYOUT_BUILD := build/layout
 
-.PHONY: layout layout-picture
+.PHONY: layout extracted layout-picture
 
-layout: $(LAYOUT_BUILD)/eadc_ramps.gds build/extracted/eadc_ramps_merged.spice
+layout: $(LAYOUT_BUILD)/eadc_ramps.gds
+
+extracted: build/extracted/eadc_ramps_merged.spice
 
 $(LAYOUT_BUILD)/eadc_ramps.gds: layout/eadc_ramps.py spice/eadc_ramps.sp
 	@mkdir -p $(@D)

@@ -4,27 +4,27 @@
 
 * Set term, CMP high while RST is low
 * The set is a level, so a comparator that is already high at release still sets Q.
-xi1n cmp_n CMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi1p cmp_n CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xs1n set cmp_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs2n set RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs1p s_mid cmp_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xs2p set RST s_mid VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xi1n cmp_n CMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xi1p cmp_n CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xs1n set cmp_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xs2n set RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xs1p s_mid cmp_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad={1.26*0.29} as={1.26*0.29} pd={2*(1.26+0.29)} ps={2*(1.26+0.29)}
+xs2p set RST s_mid VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad={1.26*0.29} as={1.26*0.29} pd={2*(1.26+0.29)} ps={2*(1.26+0.29)}
 
 * NOR latch, RST wins
-xl1n q_int RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl2n q_int q_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl1p l_mid RST VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xl2p q_int q_b l_mid VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xl3n q_b set VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl4n q_b q_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl3p b_mid set VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xl4p q_b q_int b_mid VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xl1n q_int RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xl2n q_int q_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xl1p l_mid RST VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad={1.26*0.29} as={1.26*0.29} pd={2*(1.26+0.29)} ps={2*(1.26+0.29)}
+xl2p q_int q_b l_mid VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad={1.26*0.29} as={1.26*0.29} pd={2*(1.26+0.29)} ps={2*(1.26+0.29)}
+xl3n q_b set VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xl4n q_b q_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xl3p b_mid set VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad={1.26*0.29} as={1.26*0.29} pd={2*(1.26+0.29)} ps={2*(1.26+0.29)}
+xl4p q_b q_int b_mid VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad={1.26*0.29} as={1.26*0.29} pd={2*(1.26+0.29)} ps={2*(1.26+0.29)}
 
 * Output buffer
 * Q is taken from q_b through an inverter, one gate sooner than from q_int.
-xo1n Q q_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xo1p Q q_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xo1n Q q_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad={0.65*0.29} as={0.65*0.29} pd={2*(0.65+0.29)} ps={2*(0.65+0.29)}
+xo1p Q q_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad={1.3*0.29} as={1.3*0.29} pd={2*(1.3+0.29)} ps={2*(1.3+0.29)}
 
 * Estimated wire loads
 cw_cmpn cmp_n VSS 1f
