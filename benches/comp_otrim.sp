@@ -73,14 +73,14 @@ while code < 32
     dc vramp 0.25 0.35 0.0005
   end
   meas dc coarse when v(out)=$&half rise=1
-  let lo = coarse - 0.0003
-  let hi = coarse + 0.0003
+  let lo = coarse - 0.0002
+  let hi = coarse + 0.0002
   set lovalue = $&lo
   set hivalue = $&hi
   destroy all
 
   * fine sweep
-  dc vramp $lovalue $hivalue 0.00001
+  dc vramp $lovalue $hivalue 0.00002
   meas dc trip when v(out)=$&half rise=1
   if code = 0
     let trip_below = trip - 0.00002

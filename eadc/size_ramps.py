@@ -25,17 +25,20 @@ SEGMENT_W = 1.0
 PIN_MIN_SS = 0.15
 VDD_SS = 1.62
 SLOPE = 0.5e6
-NODE_TT = 2.0e-12
-GATE_LOAD = 0.1e-12
-WIRE_LOAD = 30e-15
-JUNCTION_LOAD = 30e-15
+# 2.0 pF and 0.65 % more, which centres the needed GTRIM between the passive-against-transistor
+# crossings of the ramps deck (2.5 and 11.9 codes at 2.00 pF)
+NODE_TT = 2.013e-12
+# comparator gate below its crossing (comp_delay at tt)
+GATE_LOAD = 66e-15
+# wiring, switch and mirror drains of the extracted core
+WIRE_LOAD = 145e-15
 MIM_UNITS = 4
 RON_MAX = 5e3
 RON_TARGET = 2.2e3
 RAMP_TOP = 0.66
 
-# kit MIM parameters per corner (area cap in F/um2, edge growth in um)
-MIM = {"nom": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
+# kit MIM per corner: area cap in F/um2 and perimeter cap in F/um
+MIM = {"nom": (2.0e-15, 0.19e-15), "high": (2.23e-15, 0.212e-15), "low": (1.78e-15, 0.169e-15)}
 
 SWEEPS = {
     "pfet_tt": dict(device="pfet_01v8", l=SEGMENT_L, w=SEGMENT_W, corner="tt", temp=27, vds=0.6),
@@ -82,15 +85,15 @@ def mirror_cell(sweep_tt, sweep_ss):
 
 
 def unit_capacitance(side, corner="nom"):
-    area_cap, growth = MIM[corner]
-    return area_cap * (side + growth) ** 2
+    area_cap, perimeter_cap = MIM[corner]
+    return area_cap * side ** 2 + perimeter_cap * 4 * side
 
 
 def ramp_capacitor():
-    other = GATE_LOAD + WIRE_LOAD + JUNCTION_LOAD
+    other = GATE_LOAD + WIRE_LOAD
     unit = (NODE_TT - other) / MIM_UNITS
-    area_cap, growth = MIM["nom"]
-    side = round(math.sqrt(unit / area_cap) - growth, 1)
+    area_cap, perimeter_cap = MIM["nom"]
+    side = round((-4 * perimeter_cap + math.sqrt((4 * perimeter_cap) ** 2 + 4 * area_cap * unit)) / (2 * area_cap), 2)
     codes = {}
     for corner in MIM:
         node = MIM_UNITS * unit_capacitance(side, corner) + other

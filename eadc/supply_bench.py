@@ -16,13 +16,16 @@ from .session import Session
 from .tester import (FREF_HALF_S, RELEASE_S, ROOT, WORD_NODES, ConversionBench, Environment, corner_header,
                      fref_edges, level_includes, sources)
 
-PARTS = 4
-CODES_PER_PART = 4
+PARTS = 2
+CODES_PER_PART = 8
 LOGIC_NETLIST = ROOT / "build/rtl/eadc_ctrl.sp"
 LEVELS = ["eadc_ramps", "eadc_core", "eadc_top"]
 # Nominal codes: the schematic at tt needs no offset trim, and GTRIM 7 sits nearest 0.5 V/us.
 OTRIM, GTRIM = 0, 7
 FC_HZ = 200e6 * (1 + 1 / 1600)
+# The bench runs at reltol 1e-3 in place of signoff's 1e-4, which halves its cost. It is kept only while
+# `supply_check` gives the same words and a current within 1 % at signoff's own options.
+RELTOL = 1e-3
 # FC starts this long before FS rises and stops this long after it falls, low.
 FC_MARGIN_S = 10e-9
 FC_EDGE_S = 50e-12
@@ -55,7 +58,7 @@ def fc_pwl(windows, supply):
     return " ".join(points)
 
 
-def deck_text(models, netlist, edge_count, supply, fc_windows, release=True):
+def deck_text(models, netlist, edge_count, supply, fc_windows, release=True, reltol=RELTOL):
     loads = "\n".join(f"xload_{node} {node} 0 0 VDDB VDDB {node}_load sky130_fd_sc_hd__inv_1" for node in ["dv", *WORD_NODES])
     stimulus = sources(edge_count, driver_supply="VDDB", held_in_reset=not release)
     return f"""eadc whole macro on transistors
@@ -64,7 +67,7 @@ def deck_text(models, netlist, edge_count, supply, fc_windows, release=True):
 {level_includes(netlist, LEVELS)}
 .include "{LOGIC_NETLIST}"
 .param supply={supply:.6g}
-.option temp=27 klu
+.option temp=27 klu{f" reltol={reltol:g}" if reltol else ""}
 
 vbench VDDB 0 dc {{supply}}
 {stimulus}
@@ -86,43 +89,45 @@ xtop VDD 0 IREF gt0 gt1 gt2 gt3 ot0 ot1 ot2 ot3 ot4 ot5 vinp vinm fref fc rstn d
 class SupplyBench(ConversionBench):
     pulse_nodes = ("xtop.pulsep", "xtop.pulsem")
     reset_node = "xtop.ramp_rst"
-    step_s = 1e-9
     lead_in_s = 2.6e-6
     first_in_lead_in = True
 
 
-def codes(part):
+def codes(part, count=CODES_PER_PART):
     """Code centres of this part's magnitudes, VINP above VINM for even magnitudes."""
     return [(magnitude + 0.5) * measure.LSB_MV * (1 if magnitude % 2 == 0 else -1)
-            for magnitude in range(part * CODES_PER_PART, (part + 1) * CODES_PER_PART)]
+            for magnitude in range(part * CODES_PER_PART, part * CODES_PER_PART + count)]
 
 
-def run_part(environment, part):
-    folder = environment.folder / f"part{part}"
+def run_part(environment, part, count=CODES_PER_PART, free_running=False, name=None, reltol=RELTOL):
+    folder = environment.folder / (name or f"part{part}")
     folder.mkdir(parents=True, exist_ok=True)
-    edge_count = 4 * (CODES_PER_PART + 4) + 16
+    edge_count = 4 * (count + 4) + 16
     models = corner_header(environment, folder)
-    windows = [(rise - FC_MARGIN_S, rise + 2 * FREF_HALF_S + FC_MARGIN_S) for rise in fs_rises(fref_edges(edge_count))]
+    edges = fref_edges(edge_count)
+    windows = [(rise - FC_MARGIN_S, rise + 2 * FREF_HALF_S + FC_MARGIN_S) for rise in fs_rises(edges)]
+    if free_running:
+        windows = [(0.0, edges[-1])]
 
     def write_deck(supply):
         deck = folder / "top.sp"
-        deck.write_text(deck_text(models, environment.netlist, edge_count, supply, windows))
+        deck.write_text(deck_text(models, environment.netlist, edge_count, supply, windows, reltol=reltol))
         return deck
 
     bench = SupplyBench(folder, write_deck, edge_count)
     bench.codes = {"otrim": OTRIM, "gtrim": GTRIM}
-    first = VREF + codes(part)[0] / 1000
+    first = VREF + codes(part, count)[0] / 1000
     bench.start(environment.vdd, environment.temp, inputs=(first, VREF))
     if not any(start < bench.edges[bench.fs_index] < stop for start, stop in windows):
         raise SystemExit(f"part {part}: the FC windows miss the FS rising edge at {bench.edges[bench.fs_index]:.4g} s")
     time, current = bench.time, -bench.session.vector("i(vsupply)")
     idle = measure.average(time, current, *IDLE_WINDOW_S)
-    for difference in codes(part):
+    for difference in codes(part, count):
         result = bench.convert(VREF + difference / 1000, VREF)
         print(f"# {difference:+.1f} mV: SIGN {result.sign} MAG {result.magnitude}", file=sys.stderr)
     bench.finish()
     errors = 0
-    for difference, result in zip(codes(part), bench.conversions):
+    for difference, result in zip(codes(part, count), bench.conversions):
         errors += (not result.data_valid) or measure.code_error(difference, result.sign, result.magnitude)
     first, last = bench.conversions[0].start_s, bench.edges[bench.fs_index]
     time, current = bench.session.vector("time"), -bench.session.vector("i(vsupply)")
@@ -151,14 +156,7 @@ def run_fc_part(environment):
     return {"charge": (running - stopped) * 2 * FREF_HALF_S, "cpu_s": cpu_s}
 
 
-def main():
-    environment = Environment.from_signoff()
-    if len(sys.argv) == 3 and sys.argv[1] == "part":
-        part = sys.argv[2]
-        result = run_fc_part(environment) if part == "fc" else run_part(environment, int(part))
-        print(json.dumps(result))
-        return
-    names = [str(part) for part in range(PARTS)] + ["fc"]
+def run_parts(names):
     processes = {name: subprocess.Popen([sys.executable, "-m", "eadc.supply_bench", "part", name], cwd=ROOT,
                                         stdout=subprocess.PIPE, text=True) for name in names}
     results = {}
@@ -167,6 +165,42 @@ def main():
         if process.returncode != 0:
             raise SystemExit(f"supply part {name} failed with exit code {process.returncode}")
         results[name] = json.loads(out.strip().splitlines()[-1])
+    return results
+
+
+def supply_check():
+    """The supply bench's two levers against two conversions without them: FC in the high halves only
+    with the low halves' FC charge added, against FC free-running, and reltol 1e-3 against signoff's
+    options (FC gated the same way in both)."""
+    results = run_parts(["fc", "gated", "free", "signoff"])
+    fc = results.pop("fc")
+    current = {name: (result["charge"] + (name != "free") * result["conversions"] * fc["charge"]) / result["seconds"]
+               for name, result in results.items()}
+    for name, result in results.items():
+        print(f"# {name}: words {' '.join(result['words'])}, {current[name] * 1e6:.4f} uA, {result['cpu_s']:.0f} CPU seconds")
+    for name in ("free", "signoff"):
+        reference = results[name]
+        print(f"idd_against_{name}_pct = {(current['gated'] - current[name]) / current[name] * 100:.4g}")
+        print(f"words_differing_from_{name} = {sum(a != b for a, b in zip(results['gated']['words'], reference['words']))}")
+
+
+def main():
+    environment = Environment.from_signoff()
+    if len(sys.argv) == 3 and sys.argv[1] == "part":
+        part = sys.argv[2]
+        if part == "fc":
+            result = run_fc_part(environment)
+        elif part in ("gated", "free", "signoff"):
+            result = run_part(environment, 0, count=2, free_running=part == "free", name=part,
+                              reltol=None if part == "signoff" else RELTOL)
+        else:
+            result = run_part(environment, int(part))
+        print(json.dumps(result))
+        return
+    if sys.argv[1:] == ["check"]:
+        supply_check()
+        return
+    results = run_parts([str(part) for part in range(PARTS)] + ["fc"])
     fc = results.pop("fc")
     for name, result in results.items():
         print(f"# part {name}: codes {codes(int(name))} read {' '.join(result['words'])}")
