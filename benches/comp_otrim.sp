@@ -73,13 +73,14 @@ while code < 32
     dc vramp 0.25 0.35 0.0005
   end
   meas dc coarse when v(out)=$&half rise=1
-  let lo = coarse - 0.0002
+  let lo = coarse - 0.0008
   let hi = coarse + 0.0002
   set lovalue = $&lo
   set hivalue = $&hi
   destroy all
 
   * fine sweep
+  * It starts well below the trip, because a first point near it can converge on the switched branch.
   dc vramp $lovalue $hivalue 0.00002
   meas dc trip when v(out)=$&half rise=1
   if code = 0

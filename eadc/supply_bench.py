@@ -16,8 +16,8 @@ from .session import Session
 from .tester import (FREF_HALF_S, RELEASE_S, ROOT, WORD_NODES, ConversionBench, Environment, corner_header,
                      fref_edges, level_includes, sources)
 
-PARTS = 2
-CODES_PER_PART = 8
+PARTS = 4
+CODES_PER_PART = 4
 LOGIC_NETLIST = ROOT / "build/rtl/eadc_ctrl.sp"
 LEVELS = ["eadc_ramps", "eadc_core", "eadc_top"]
 # Nominal codes: the schematic at tt needs no offset trim, and GTRIM 7 sits nearest 0.5 V/us.
