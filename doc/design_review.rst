@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
 corner and recomputing its budgets. Each fault below has a failing case, a fix and the test or run that
 covers it. A second reading of the plan added R18, and R19 records a change to the plan made while
-building the logic. Status says what has been run so far; a test that
-belongs to a part not yet built is named as such and is on the pending list.
+building the logic. The first transistor cut was then reviewed in the same way (R20 to R28), its
+changed plan once more (R29 to R33), and R34 came from a measurement of that cut. Status says what
+has been run so far; a test that belongs to a part not yet built is named as such and is on the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +67,9 @@ belongs to a part not yet built is named as such and is on the pending list.
      - serious
      - About 1.8 pF of MIM so that the whole node is 2.0 pF at tt. Gain range 0.80 to 1.25 in 3 % steps.
      - convert.lsb_mv at ss_cold and ff_hot. benches/ramps.sp prints the GTRIM each corner needs.
-       Run: convert.lsb_mv 4.83 at ss_cold and 4.90 at ff_hot, met. ramps deck GTRIM 2.6 to 10.6.
+       Run: ramps deck on the extracted core with the real comparators, needed GTRIM 4.3 (ff_hot) to
+       10.1 (ss_cold) with 14.75 um units, and 2.5 to 11.9 at the passive-against-transistor crossings,
+       which the 14.82 um units centre. LSB: see R24.
    * - R7
      - DNL by construction. Counting from the window's opening makes the +0 code 0.5 LSB wide at some FC
        phases and puts every transition 1.25 mV low.
@@ -79,7 +83,8 @@ belongs to a part not yet built is named as such and is on the pending list.
      - serious
      - Bit 5 steers the opposite way, so the side difference is 2 code + 1 units. Step at least 0.33 mV.
      - benches/comp_otrim.sp prints the largest step and any non-monotonic step. trim.offset_trimmed_mv.
-       Run: comp_otrim, no non-monotonic step at any corner. The step is 0.18 to 0.41 mV against 0.33 to 0.4 (pending).
+       Run: comp_otrim at the three corners at -40 and 85 C, no non-monotonic step, largest step 0.26
+       to 0.361 mV (rows comp_trim_step and comp_trim_monotonic, with a planted fault on the latter, caught).
    * - R9
      - Trim precision. Bisection on "fraction at least one half" can stop a whole gain step off, and a
        later gain move shifts the offset again.
@@ -103,7 +108,8 @@ belongs to a part not yet built is named as such and is on the pending list.
      - serious
      - Input pair in its own n-well tied to the common source, wide and short, tail with its own bias.
      - benches/comp_headroom.sp at ss_cold (tail current and delay from 0.2 to 0.5 V). convert at ss_cold.
-       Run: comp_headroom at ss_cold, tail current down 1.6 % at 0.38 V. convert at ss_cold met.
+       Run: comp_headroom at ss_cold, comparator current down 1.8 % at 0.38 V and 8.7 % at 0.5 V, delay
+       47.8, 48.6 and 53.7 ns at 0.2, 0.38 and 0.5 V.
    * - R12
      - RST_N released inside a high half with a free-running divider: the VINM edge is missed and the
        first word is wrong under a valid DV.
@@ -125,7 +131,8 @@ belongs to a part not yet built is named as such and is on the pending list.
      - serious
      - DAC current tracks the first-stage transconductance, or the untrimmed offset stays small.
      - benches/comp_otrim.sp at -40, 27 and 85 C. trim.offset_held_mv at ss_cold and ff_hot.
-       Run: comp_otrim at -40 and 85 C, step 0.272 to 0.279 mV. held offset over the samples is pending with the trim.
+       Run: comp_otrim, mean step 0.244 mV at ss -40 C to 0.344 mV at ff 85 C. The untrimmed offset is
+       small (R20), so the largest trim of the run is a few mV. Held offset: see R20.
    * - R15
      - Measured run cost. One conversion of about 850 transistors takes about 150 s with FC running and
        14 s with FC at DC, and each ngspice start loads models for seconds.
@@ -149,7 +156,8 @@ belongs to a part not yet built is named as such and is on the pending list.
        whole node.
      - benches/comp_delay.sp prints the ramp load. convert.lsb_mv and last_edge_ns at ss_cold.
        trim.offset_untrimmed_mv over the samples.
-       Run: comp_delay ramp load 158 fF at tt. The untrimmed offset is about 11 mV sigma, over the 2.3 mV budget (pending).
+       Run: comp_delay ramp load below the crossing 66 fF at tt (37 at ss_cold, 185 at ff_hot), 134 fF
+       through it. The pair is 120/1 in its own well; offset in R20.
    * - R18
      - An over-range conversion (VINP at 0.55 V) leaves the detector's UP flop set, because only the VINM
        edge arrives. After the clear UP alone sets "VINM first", and every later conversion below VINM
@@ -166,6 +174,124 @@ belongs to a part not yet built is named as such and is on the pending list.
        phase no longer averages the counter's quantisation, the gain search reads a code-15 fraction of
        only 0 or 1, and the widths of the +0 and -0 codes depend on the phase of the VINM edge.
      - serious
-     - None yet. A release that keeps the clear's lead without locking the ramp start to FC is needed.
-     - Open, on the pending list. The trim bench prints code15_fraction (1 at tt and ss_cold). The model
-       bench, not built yet, is to measure the +/-0 code widths.
+     - Superseded by R25: ramp_rst is a flop on FREF and the core delays its release by kit cells.
+     - The trim bench prints the code-15 fraction of every code it weighs (quarter steps between 0 and 1
+       over the samples). The model bench, not built yet, is to measure the +/-0 code widths.
+
+Review of the first transistor cut
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R20
+     - Untrimmed offset of about 11 mV sigma. The diode-loaded first stage had no voltage gain, so
+       every later mirror stood at the input (5.0 mV a comparator by hand), and half the samples
+       stuck OTRIM at an end of its range.
+     - blocker
+     - Single-mirror first stage with lvt drain cascodes, every device group in the offset budget.
+     - comp_pair over 30 samples, comp_share, trim over 10 samples at every corner.
+       Run: comp_pair 1.30 mV sigma of edge offset between two comparators (DC 1.28 mV), comp_share
+       0.92 mV a comparator, trim.offset_untrimmed_mv sigma 1.32 mV at tt, 1.36 mV at ss_cold, 1.31 mV at ff_hot (CI run).
+   * - R21
+     - The two comparators' bias chains were built from unlike devices, so the tails differed by 9 %
+       and the delays by 2.5 ns.
+     - serious
+     - One PBIAS diode in eadc_mirror for both comparators, every ratio from repeated units.
+     - comp_pair prints the delay difference of two comparators over 30 samples.
+       Run: 2.60 ns sigma, the same as the edge difference, so the DC trip points carry it.
+   * - R22
+     - OTRIM step uneven (width-dependent threshold) and its range read from absolute trip points.
+     - serious
+     - Every bit and the reference from 1/4 units, step and range quoted against code 0.
+     - comp_otrim at three corners and at -40 and 85 C.
+       Run: largest step 0.26 to 0.361 mV, range at least -7.73 to +7.44 mV, monotonic (CI run).
+   * - R23
+     - Ramp node sized for an average comparator load, so the needed GTRIM at ff_hot fell to 1.9.
+     - serious
+     - MIM sized for the load below the crossing and the drawn wiring, the ramp deck loaded by real
+       comparators.
+     - ramps deck, row gain_code_margin (at least 2.5).
+       Run: needed GTRIM 4.55 (ff_hot), 6.99 (tt) and 10.52 (ss_cold) on the extracted core, 2.7 to 12.2
+       at the crossings. The trim at 27 C picks GTRIM 2 at the ff process, 6 at tt, 9 to 10 at ss.
+   * - R24
+     - LSB biased low (4.80 mV at tt), because the code-15 fraction was only 0 or 1 with the ramp
+       start locked to FC, and ties went to the lower code.
+     - serious
+     - Ramp start free of FC, four FC phases a code with the mean magnitude as a guide, ties settled
+       toward the guide.
+     - convert.lsb_mv at every corner.
+       Run: 4.99 mV at tt, 5.03 mV at ss_cold, 4.81 mV at ff_hot (CI run, convert), met.
+   * - R25
+     - Ramp release on an FC edge (R19).
+     - serious
+     - ramp_rst is a flop on FREF, and eadc_core delays its release by eleven clkdlybuf4s50_1 and ORs
+       it with the undelayed signal.
+     - release deck, row release_margin (at least 2 ns).
+       Run: margin 3.37 ns at ff_hot, 4.50 ns at tt, 7.62 ns at ss_cold; release delay 4.0, 5.4 and
+       9.3 ns (CI run, kit cells C-extracted).
+   * - R26
+     - Supply bench tolerances (bypass=1 and reltol 1e-3) moved a comparator's delay by 15 ns, the
+       size of the two wrong codes.
+     - serious
+     - No bypass. reltol 1e-3 only with a recorded comparison at signoff's options.
+     - supply_check (two conversions each way), supply at tt.
+       Run: supply_check gives the same words, 0.12 % from FC free-running and 0.86 % from signoff's options; supply at tt reads all 16 codes right, 33.9 uA (CI run), met.
+   * - R27
+     - Last edge at 877 ns against 900 ns.
+     - serious
+     - R20, R24 and R25.
+     - convert.last_edge_ns at every corner and the +80 mV edge of every trim sample.
+       Run: 843.9 ns at tt, 832.3 ns at ss_cold, 897.2 ns at ff_hot (CI run, convert), met with little room at ff_hot; trim samples 830 to 898 ns.
+   * - R28
+     - CI cost of 292 CPU-minutes.
+     - serious
+     - At most 24 conversions in the trim, KLU, merged parallel fingers in the extracted core, and the
+       supply bench's levers with their comparison.
+     - CI prints each bench's CPU-minutes.
+       Run: 372 CPU-minutes (53.8 minutes on 8 cores), over the target of about 200; not met yet.
+   * - R29
+     - The plan's CI budget was short by about 110 CPU-minutes.
+     - serious
+     - Run-time table recast from measured figures.
+     - As R28.
+   * - R30
+     - Gain trim precision of about 2.7 %, not 1.5 %.
+     - minor
+     - Target 2.7 %, four phases and a guide.
+     - convert.lsb_mv and trim fractions. Run: see R24.
+   * - R31
+     - The release delay would also delay ramp_rst's rise at FS falling, so a late VINP edge could be
+       latched after the FC gate closed.
+     - minor
+     - The core sees the OR of ramp_rst and its delayed copy.
+     - release deck (assert_ns) and the short-FS case of convert.
+       Run: the reset reaches the core 0.37 to 0.89 ns after the logic asserts it; short-FS case in
+       every convert run.
+   * - R32
+     - The MIM was left out of the offset budget, and a search that stops at the first code of the
+       equal band leaves 0.5 mV.
+     - minor
+     - MIM line added, the search settles in the middle of the SIGN 11 band.
+     - trim.offset_trimmed_mv over the samples.
+       Run: worst of 10 samples 0.340 mV at tt, -0.328 mV at ss_cold, 0.299 mV at ff_hot; held at the corner -1.06 mV at ss_cold and 0.634 mV at ff_hot (CI run), met.
+   * - R33
+     - After reset the first DV flagged the cleared word.
+     - minor
+     - DV stays low until the first whole conversion has been registered.
+     - tb/eadc_ctrl_tb.sv (first DV after power-up and after a reset inside a conversion).
+       Run: pytest tests/test_rtl.py passed.
+   * - R34
+     - Dynamic offset: 9.16 mV sigma of the first cut's converter, about 5.6 mV of it from delay
+       mismatch of a slow second stage.
+     - blocker
+     - The comparator deck measures the edge-time offset of a pair with mismatch beside the DC trip
+       point; a first stage with gain.
+     - comp_pair over 30 samples, trim.offset_untrimmed_mv.
+       Run: edge offset 1.30 mV sigma against DC 1.28 mV, so the delay adds almost nothing.

@@ -37,7 +37,7 @@ def main():
               where="post", label="ideal")
     axes.set_xlabel("VINP - VINM (mV)")
     axes.set_ylabel("word (+k is k + 0.5)")
-    axes.set_title("Trimmed transfer at code centres, schematic")
+    axes.set_title("Trimmed transfer at code centres, extracted ramp core")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

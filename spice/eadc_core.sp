@@ -13,7 +13,7 @@ xpulsem VDD VSS cmpm rst_core PULSEM eadc_pulse
 * Release delay on ramp_rst
 * The logic ends its sign-detector clear on the same FREF edge that releases RST, and a pulse
 * former can set at the moment of release. Eleven clkdlybuf4s50_1 hold the release back by
-* 3.0 ns at ff_hot and 6.4 ns at ss_cold (benches/release.sp), which keeps it 2 ns behind the
+* 4.0 ns at ff_hot and 9.3 ns at ss_cold (benches/release.sp), which keeps it 3.4 ns behind the
 * clear at ff_hot. The OR passes the assertion at FS falling straight through, because a late
 * reset would let a pulse former set after the FC gate has closed.
 xrstdly1 RST VSS VSS VDD VDD rst_delay1 sky130_fd_sc_hd__clkdlybuf4s50_1

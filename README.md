@@ -20,29 +20,51 @@ Two matched ramps start from ground when FS rises and climb at 0.5 V/us. Each ra
 
 ## Results
 
-Every figure is from the schematic (junction areas and estimated wire loads; the core is not drawn yet). "convert X" is `signoff sim signoff/eadc.toml convert --corner X`, and likewise for the other benches; `--samples 0` drops mismatch. CI's `signoff run` repeats them on every landing.
+Not met yet: the rows that need the real-number model (dnl, missing_codes, model_agreement) and the logic's own bench and flow (logic_bench, logic_reset and the flow rows) are not built, and CI takes 372 CPU-minutes against its target of about 200 (below). Every transistor row below is met.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
-|---|---|---|---|---|---|---|
-| conversion (code_errors) | 0 | 0 | 0 | 0 | convert | met |
-| lsb_mv after gain trim | 4.75 to 5.25 | 4.80 | 4.83 | 4.90 | convert | met |
-| last_edge_ns at +80 mV | at most 900 | 877 | 876 | 862 | convert | met |
-| offset_trimmed_mv, nominal device | +/-2 | -0.006 | -0.005 | | trim --samples 0 | met on the nominal device |
-| offset_trimmed_mv, 10 samples | +/-2 | 5 of 10 fail the trim | 5 of 10 fail | 7 of 10 fail | trim | pending: untrimmed offset beyond the trim range |
-| offset_held_mv, 10 samples | +/-3 | 5 trimmed samples within 0.32 mV | 5 within 0.77 mV | 3 within 1.09 mV | trim | pending with the trim |
-| offset_untrimmed_mv sigma (stretch) | at most 3 | about 11 | | | trim | not met |
-| conversion_every_code (code_errors) | 0 | 2 (22.5 and -27.5 mV read two steps high) | | | supply | pending: cause not found yet |
-| supply_current idd_ua | at most 40 | 34.8 | | | supply | 34.8_STATUS |
-| dnl, missing_codes, model_agreement | | | | | model, agree | pending: the model is not built yet |
-| logic_bench, logic_reset, flow rows | | | | | logic, flow | pending: not built yet |
+The figures come from the last CI run (`bash .ci/run` on a clean clone, commit 448b890, 53.8 minutes on 8 cores, SIGNOFF OPEN for eadc.toml with only the pending rows open and SIGNOFF PASS for ramps.toml), which runs `signoff run signoff/eadc.toml` with the matched core drawn and C-extracted. Rows with samples hold over the 10 fixed mismatch samples of each corner, and the table gives the worst sample. The detail is in doc/datasheet.md.
 
-CPU seconds per conversion: about 4.3 to 4.8 for the core with the logic in d_cosim (convert at ss_cold and ff_hot, one ngspice thread), and about 680 for the whole circuit with the logic as C-extracted kit cells (supply). The production trim uses 28 conversions. The last CI run (`bash .ci/run` on a clean clone) took 38.5 minutes on 8 cores and 292 CPU-minutes, most of them in the supply bench.
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| conversion: code_errors of the convert series | 0 | 0 | 0 | 0 | convert |
+| lsb_mv after the gain trim | 4.75 to 5.25 | 4.99 | 5.03 | 4.81 | convert |
+| last_edge_ns at +80 mV | at most 900 | 843.9 | 832.3 | 897.2 | convert |
+| offset_trimmed_mv, worst of 10 | +/-2 | 0.340 | -0.328 | 0.299 | trim |
+| offset_held_mv, worst of 10 | +/-3 | 0.340 | -1.06 | 0.634 | trim |
+| offset_untrimmed_mv sigma of 10 (stretch) | at most 3 | 1.32 | 1.36 | 1.31 | trim |
+| conversion_every_code: code_errors | 0 | 0 | | | supply |
+| supply_current: idd_ua | at most 40 | 33.9 (14.1 held in reset) | | | supply |
+| trim_conversions (project row) | at most 24 | 20 | 20 to 21 | 16 to 20 | trim |
+| comp_trim_step, mV, at -40 and 85 C (project row) | at most 0.4 | 0.34 | 0.36 | 0.361 | comp_otrim |
+| comp_trim_range_low and _high, mV, at -40 and 85 C (project rows) | beyond -6.5 and +6.5 | -8.08 / +7.83 | -7.73 / +7.44 | -8.44 / +8.21 | comp_otrim |
+| comp_trim_monotonic (project row) | 0 | 0 | 0 | 0 | comp_otrim |
+| comp_delay, ns (project row) | at most 60 | 49.6 | 47.8 | 50.4 | comp_delay |
+| comp_current, uA (project row) | at most 6 | 4.64 | 4.41 | 4.73 | comp_delay |
+| release_margin, ns (project row) | at least 2 | 4.50 | 7.62 | 3.37 | release |
+| gain_code_margin, codes (project row) | at least 2.5 | 6.99 | 4.48 | 4.55 | ramps |
+| dnl, missing_codes, model_agreement | | | | | not built (model) |
+| logic_bench, logic_reset, flow rows | | | | | not built (logic bench, flow) |
 
-## Running it
+CPU-minutes of that CI run, each bench summed over its runs (`python3 -m eadc.ci_cost`, printed by .ci/run):
 
-The project needs ngspice 45 (with its shared library and d_cosim), Yosys with read_slang, Verilator, Icarus Verilog, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list (signoff/pending).
+| Bench | Runs | Minutes |
+|---|---|---|
+| trim | 30 | 259.2 |
+| supply | 1 (five processes) | 124.5 CPU-minutes printed by the bench itself (41.8 of wall time) |
+| convert | 3 | 40.5 |
+| comp_otrim | 6 | 14.3 |
+| planted fault on comp_trim_monotonic | 6 | 14.4 |
+| release, comp_delay, ramps | 9 | 3.6 |
+| ramps.toml (DRC, LVS, ramp_mismatch, its fault) | 12 | 0.5 |
+| whole of .ci/run, CPU time from bash `times` | | 372 |
 
-Build everything and sign off every configuration, as CI does:
+The per-bench figures sum each run's wall time, so they read high where the machine was oversubscribed: the supply bench's five processes ran beside signoff's own eight. The whole run took 372 CPU-minutes against the target of about 200, which on a 2-core machine would be about 190 minutes, past CI's 120-minute limit. That is not met yet. The trim bench dominates: about 13 CPU-seconds a conversion on the drawn core, of which about half goes to the 44 inverter transitions of the release delay.
+
+## Getting started
+
+The project needs ngspice 45 (with its shared library and d_cosim), Yosys with read_slang, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with the packages of requirements.txt, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list (signoff/pending).
+
+Set up, build everything and sign off every configuration, as CI does:
 
 ```
 bash .ci/run
@@ -54,7 +76,7 @@ Run the tests:
 make test
 ```
 
-While designing, one bench runs at one corner with `signoff sim signoff/eadc.toml BENCH --corner tt` (add `--samples 0` to skip mismatch).
+While designing, `make` builds the logic, the sizing tables, the layout and its extracted netlist, and one bench runs at one corner with `signoff sim`. For example `signoff sim signoff/eadc.toml comp_delay --corner tt` prints delay_ns near 50 and idd_ua near 4.6 in about 15 seconds. The decks of single blocks with each block as its own cell, and the corner crossings, are in signoff/blocks/eadc.toml.
 
 ## Pins
 
@@ -76,10 +98,11 @@ While designing, one bench runs at one corner with `signoff sim signoff/eadc.tom
 
 | Folder | Content |
 |---|---|
-| spice/ | one block a file: eadc_mirror, eadc_tgate, eadc_comp, eadc_pulse (leaf blocks), eadc_ramps, eadc_core, eadc_top |
+| spice/ | one block a file: eadc_mirror, eadc_tgate, eadc_comp, eadc_pulse, eadc_ramps (the drawn core), eadc_core, eadc_top |
+| layout/ | the gdstk script that draws eadc_ramps, its picture, and the merge of parallel fingers in its extracted netlist |
 | rtl/, tb/, mk/ | eadc_ctrl, its d_cosim wrapper, the Icarus testbench and their build rules |
 | benches/ | block decks for signoff sim |
 | eadc/ | sizing scripts, the ngspice session driver, measurements, the production trim and the trim, convert and supply benches |
-| signoff/ | eadc.toml, the locked eadc.limits.toml and the pending list |
+| signoff/ | eadc.toml (the macro), ramps.toml (the drawn core alone), the locked eadc.limits.toml, the pending list, and blocks/ for block decks run by hand |
 | tests/ | pytest; cases/ holds inputs written here |
 | doc/ | datasheet, design review table, design notes |

@@ -1,10 +1,10 @@
 # shuttersupply_eadc datasheet
 
-shuttersupply_eadc converts the difference between the divided buck output (VINP) and the 0.3 V reference (VINM) into a sign word and a 4-bit magnitude once per FS period (2 us). Both inputs are converted into edge times by two matched ramps of 0.5 V/us, so one LSB (5 mV) is 10 ns of time difference, which the counter sees as two FC periods. Every figure below comes from the schematic with junction areas and estimated wire loads; no layout has been extracted yet.
+shuttersupply_eadc converts the difference between the divided buck output (VINP) and the 0.3 V reference (VINM) into a sign word and a 4-bit magnitude once per FS period (2 us). Both inputs are converted into edge times by two matched ramps of 0.5 V/us, so one LSB (5 mV) is 10 ns of time difference, which the counter sees as two FC periods. The figures below come from the drawn and C-extracted ramp core with the comparators, pulse formers and logic on transistors or in d_cosim, as each row says.
 
 ## Operation
 
-When FS rises, the logic releases both ramps on the next falling FC edge. Each comparator trips when its ramp crosses its input, and its pulse former holds the result until the ramps are reset. The XOR of the two pulses is synchronised into the FC domain and gates the 5-bit counter, which holds at 31. The sign detector latches which pulse came first. When FS falls, the ramps are reset and FC is gated off, so the count is frozen. MAG (count bits 4 to 1) and SIGN are registered at the FREF falling edge in the low half, and DV rises at the following FS rising edge.
+When FS rises, ramp_rst falls on the same FREF edge and reaches the core through a release delay of kit cells (4.0 ns at ff_hot, 5.4 ns at tt, 9.3 ns at ss_cold), so the sign detector's clear has ended before a pulse former can set. Each comparator trips when its ramp crosses its input, and its pulse former holds the result until the ramps are reset. The XOR of the two pulses is synchronised into the FC domain and gates the 5-bit counter, which holds at 31. The sign detector latches which pulse came first. When FS falls, the ramps are reset at once, without the release delay, and FC is gated off, so the count is frozen. MAG (count bits 4 to 1) and SIGN are registered at the FREF falling edge in the low half, and DV rises at the following FS rising edge. After reset, DV stays low until the first whole conversion has been registered.
 
 | SIGN | Meaning | MAG |
 |---|---|---|
@@ -16,7 +16,7 @@ When FS rises, the logic releases both ramps on the next falling FC edge. Each c
 
 ## Trim
 
-The trim codes are set by the production procedure at 27 C and 1.8 V and then held. OTRIM is found by a binary search on the sign word at zero input (6 conversions). GTRIM is searched on the fraction of conversions at +75 mV that read +15, four conversions a code, and the code nearer one half is kept. The offset search then runs again, because the gain code moves the offset. A code that ends at either end of its range fails the trim. At tt the procedure takes 28 conversions.
+The trim codes are set by the production procedure at 27 C and 1.8 V and then held. OTRIM is found by a binary search on the sign word at zero input that takes the equal word (SIGN 11) as its target and settles in the middle of the codes that give it. GTRIM starts from a guide: four conversions at 57.5 mV give the mean magnitude, from which the code for 0.5 V/us is estimated. Codes around the guide are then weighed by the fraction of four conversions at +75 mV (four FC phases) that read +15, and the code nearer one half is kept, a tie going to the code nearer the guide. The offset search then starts again from its first result and checks its neighbours, because the gain code moves the offset. A code that ends at either end of its range fails the trim. The procedure takes at most 24 conversions (20 in every sample of the CI run).
 
 | Code | Effect |
 |---|---|
@@ -25,42 +25,49 @@ The trim codes are set by the production procedure at 27 C and 1.8 V and then he
 
 ## Characteristics
 
-Trimmed at 27 C and 1.8 V, then held at each corner's supply and temperature (convert and trim benches, schematic, nominal devices unless a sample count is given).
+Trimmed at 27 C and 1.8 V with each corner's process, then held at the corner's supply and temperature. The converter rows run the drawn, C-extracted ramp core with the comparators and pulse formers on transistors and the logic in d_cosim (trim and convert benches). The supply rows run the logic as C-extracted kit cells as well. Figures are from the CI run named in the README. Ranges are over the 10 fixed mismatch samples of each corner; the convert bench runs the nominal device.
 
 | Parameter | tt (1.8 V, 27 C) | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 85 C) | Limit |
 |---|---|---|---|---|
 | Codes wrong in the convert series (22 conversions with over-range and short-FS cases) | 0 | 0 | 0 | 0 |
-| LSB, 10 ns dV / d(dT) between -67.5 and +67.5 mV | 4.80 mV | 4.83 mV | 4.90 mV | 4.75 to 5.25 mV |
-| Last comparator edge after FS rises, +80 mV | 877 ns | 876 ns | 862 ns | 900 ns |
-| GTRIM chosen by the trim | 4 | 8 | | |
-| Offset after trim, nominal device | -0.006 mV | -0.005 mV | | +/-2 mV |
-| Untrimmed offset over 10 samples | 4 to 17 mV in magnitude, about 11 mV sigma | same samples | same samples | stretch: 3 mV sigma |
-| Offset after trim, the samples that trim | 0.04 to 0.32 mV (5 of 10) | 0.003 to 0.30 mV, held -0.77 to 0.35 mV (5 of 10) | 0.14 to 0.28 mV, held -0.22 to 1.09 mV (3 of 10) | +/-2 mV, held +/-3 mV |
-| Supply current over 16 conversions, every magnitude once | 34.8 uA (supply) | | | 40 uA |
-| Supply current held in reset, FC stopped | 10.5 uA (supply) | | | |
+| LSB, 10 ns dV / d(dT) between -67.5 and +67.5 mV | 4.99 mV | 5.03 mV | 4.81 mV | 4.75 to 5.25 mV |
+| Last comparator edge after FS rises, +80 mV | 843.9 ns | 832.3 ns | 897.2 ns | 900 ns |
+| Untrimmed offset, sigma of 10 samples | 1.32 mV | 1.36 mV | 1.31 mV | stretch: 3 mV |
+| Offset right after trim, 10 samples | 0.09 to 0.34 mV | -0.33 to 0.29 mV | -0.13 to 0.30 mV | +/-2 mV |
+| Offset held at the corner, 10 samples | 0.09 to 0.34 mV | -1.06 to 0.59 mV | -0.52 to 0.63 mV | +/-3 mV |
+| GTRIM chosen by the trim, 10 samples | 6 | 9 to 10 | 2 | |
+| Conversions used by the trim | 20 | 20 to 21 | 16 to 20 | 24 |
+| +80 mV edge in the trim bench, 10 samples | 840 to 845 ns | 830 to 856 ns | 891 to 898 ns | |
+| Supply current over 16 conversions, every magnitude once | 33.9 uA | | | 40 uA |
+| Supply current held in reset, FC stopped | 14.1 uA | | | |
 
-Half the mismatch samples cannot be trimmed, because the comparator's untrimmed offset (about 11 mV sigma) is far over the 2.3 mV budget and beyond the OTRIM range. At ff_hot two more samples stop with GTRIM at 0, because the ff process with cap low needs the lowest gain codes. Offset after trim is therefore not yet met over the mismatch run.
+The untrimmed offset is about 1.3 mV sigma, so the largest trim of the run is a few mV and every sample trims well inside the OTRIM range. At ff_hot the gain trim at 27 C picks GTRIM 2, and the comparator's extra load on the ramp near ground at 85 C (see the design notes) brings the last edge at +80 mV within a few ns of its limit.
 
 ![Trimmed transfer](transfer.png)
 
-The plot shows the words of the convert series at ss_cold and ff_hot against the ideal staircase, with +k drawn at k + 0.5. It was generated by `python3 -m eadc.plots doc/transfer.png ss_cold=LOG ff_hot=LOG` from the command.log of `signoff sim signoff/eadc.toml convert` at each corner. Words one step above the staircase at the top of the range come from the LSB of 4.83 mV left by the gain trim.
+The plot shows the words of the convert series at ss_cold and ff_hot against the ideal staircase, with +k drawn at k + 0.5. It was generated by `python3 -m eadc.plots doc/transfer.png ss_cold=LOG ff_hot=LOG` from the command.log of `signoff sim signoff/eadc.toml convert --corner ss_cold,ff_hot`, run on the same circuits as the CI run named in the README. The convert series allows one step of slack at a code centre. At ff_hot three negative inputs read one step beyond the staircase, from the held LSB of 4.81 mV.
 
 ## Block figures
 
-These come from the block decks, run with `signoff sim signoff/eadc.toml BENCH --corner CORNER`.
+These come from the block decks. The comparator, release and ramp rows are project rows of signoff/eadc.toml and come from the same CI run. The mirror, switch and pulse former figures come from `signoff sim signoff/blocks/eadc.toml mirror_gain tgate pulse_release --corner tt,ss_cold,ff_hot`.
 
 | Figure | tt | ss_cold | ff_hot | Deck |
 |---|---|---|---|---|
-| Ramp slope at GTRIM 7, V/us | 0.506 | 0.452 | 0.570 | ramps |
-| GTRIM for 0.5 V/us (ramp deck, 0.1 pF comparator stand-in) | 6.6 | 10.6 | 2.6 | ramps |
-| Reset pedestal, mV | 2.2 | 2.0 | 2.3 | ramps |
-| Ramp current mismatch at GTRIM 7, sigma over 10 samples | 0.14 % | | | mirror_gain --samples 10 |
+| Comparator delay at 0.5 V/us, VIN = 0.3 V, ns | 49.6 | 47.8 | 50.4 | comp_delay |
+| Comparator supply current, uA | 4.64 | 4.41 | 4.73 | comp_delay |
+| Comparator load on the ramp below its crossing, fF | 66 | 37 | 185 | comp_delay |
+| Largest trim step at -40 and 85 C, mV | 0.26, 0.34 | 0.28, 0.36 | 0.28, 0.36 | comp_otrim |
+| Trim range against code 0 at -40 C, mV | -8.1 to 7.8 | -7.7 to 7.4 | -8.4 to 8.2 | comp_otrim |
+| Ramp release after the end of the clear, ns | 4.50 | 7.62 | 3.37 | release |
+| Release delay of the kit-cell chain, ns | 5.4 | 9.3 | 4.0 | release |
+| GTRIM needed for 0.5 V/us at the corner (real comparators as load) | 6.99 | 10.52 | 4.55 | ramps |
+| Ramp current at GTRIM 0, 7, 15 (uA at IREF = 1 uA) | 0.800, 1.010, 1.250 | 0.800, 1.009, 1.248 | 0.800, 1.011, 1.252 | mirror_gain |
 | Reset switch on-resistance, kohm | 2.25 | 2.05 | 2.37 | tgate |
 | Reset switch leakage at 0.66 V, nA | 0.0004 | 0.0003 | 0.0039 | tgate |
-| Comparator delay at 0.5 V/us, ns | 61.6 | 66.6 | 58.0 | comp_delay |
-| Comparator supply current, uA | 5.24 | 4.82 | 5.58 | comp_delay |
-| Comparator load on the ramp node, fF | 158 | 157 | 165 | comp_delay |
-| Trim step, mV (largest) | 0.278 | 0.410 | 0.294 | comp_otrim |
-| Trim range, mV | -7.4 to 10.0 | -6.3 to 11.3 | -8.2 to 8.9 | comp_otrim |
-| Tail current drop from 0.2 to 0.38 V input | 0.8 % | 1.6 % | 0.6 % | comp_headroom |
 | Pulse former, release to Q with the comparator high, ns | 0.18 | 0.28 | 0.13 | pulse_release |
+
+The offset of two comparators on one ramp is 1.30 mV sigma over 30 samples at tt (`signoff sim signoff/eadc.toml comp_pair --corner tt --samples 30`), and the design notes give each device group's share.
+
+![Layout of the ramp core](eadc_ramps_layout.png)
+
+The ramp core (eadc_ramps) is 151 by 136 um. Its mirror outputs and gain legs sit in a common-centroid array with dummies at its ends, the eight MIM units of both ramps in a checkerboard inside a ring of dummy units on met3 to met5, and the two reset switches mirrored about the array's axis. `signoff run signoff/ramps.toml` passes DRC, LVS and the ramp mismatch row on its extracted netlist (10 samples at tt between -0.187 % and +0.128 % against +/-0.75 %, CI run).

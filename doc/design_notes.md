@@ -11,7 +11,6 @@ Each entry is a failure met while building the converter, with its cause and the
 - **The pair deck failed in 17 of 30 samples.** The fine window reached only 0.2 mV above the coarse crossing, and the coarse crossing is interpolated on a 1 mV grid. The window is now +/-1.2 mV.
 - **The offset-share deck took 12 minutes.** `alterparam` with `reset` reads the circuit in again and dropped the held IREF, so every DC point fell back to gmin stepping. The gate sources are now changed with `alter`, and the deck takes 1.5 minutes.
 - **The comparator loads the ramp unevenly at ff_hot.** Below the crossing it takes 185 fF at ff_hot against 37 fF at ss_cold and 66 fF at tt (comp_delay at each corner), so the ramp runs slow early and the needed GTRIM moves by half a code with the slope's definition. The gain trim absorbs it, and every corner's needed code stays 4.3 or more from either end on the extracted core.
-
 - **Delay of 72 ns at tt.** With the ramp far below VIN, the off side's diode load carried almost no current and sat about 0.3 V low, so it had to be recharged through about 150 fF at the crossing. A 0.25 uA floor current into each load (xmpfa, xmpfb) took the delay to 69 ns.
 - **Delay of 69 ns, mostly dynamic offset.** 33 kohm of source degeneration turned the ramp's displacement current into offset and cut gm. 15 kohm gave 63.6 ns at tt and 68.6 ns at ss_cold.
 - **A 3 uA tail made the delay worse (81 to 89 ns).** The half-width second-stage copy it needed left a systematic imbalance at the second-stage node. The copies went back to 1:1 with a 2 uA tail.
@@ -20,15 +19,33 @@ Each entry is a failure met while building the converter, with its cause and the
 - **OTRIM deck never finished.** A DC sweep of RAMP sent every point through gmin stepping. A bench-side servo now holds the second-stage node at VDD/2, one operating point per code.
 - **Headroom deck read the tail current at RAMP = 0.** The operating point took the PWL value at t = 0. RAMP is now held at the input level for the operating point.
 
+## Offset by device group
+
+Each group's share is the shift of the trip point per volt of gate offset on one side of the group (a copy of eadc_comp with a gate source on that group, DC trip at VIN = 0.3 V, tt) times the group's Pelgrom sigma from the kit's Vth mismatch coefficient of its bin. A matched pair's sigma is that of the difference of its two devices. Made by `signoff sim signoff/eadc.toml comp_share --corner tt` (eadc/comp_share.py).
+
+| Group | Devices | Sigma (mV) | Trip shift per gate volt | Share (mV) |
+|---|---|---|---|---|
+| pair | input pair, 120/1 | 0.756 | +0.996 | 0.753 |
+| cascode | lvt drain cascodes, 2/1 | 13.89 | +0.0043 | 0.059 |
+| load | load mirror, 4/8 | 0.839 | +0.628 | 0.527 |
+| stage2 | second-stage lvt NMOS, 1/0.5 | 7.716 | -0.0006 | 0.004 |
+| stage2_load | second-stage load unit, 4/2 | 2.070 | 0.0000 | 0.000 |
+| tail | 32 units of 4/2 | 0.366 | +0.0040 | 0.001 |
+| trim_units | bit 5 against bits 0 to 4 at code 0, 32 of 1/4 | 0.732 | -0.080 | 0.059 |
+| trim_bias | trim reference mirror, 4/4 | 1.187 | +0.0040 | 0.005 |
+| one comparator | root sum of squares | | | 0.92 |
+| two comparators | | | | 1.31 |
+
+The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch samples (`signoff sim signoff/eadc.toml comp_pair --corner tt --samples 30`), two comparators driven by one ramp with both inputs at 0.3 V differ by 1.30 mV sigma in edge time (2.60 ns at 0.5 V/us) and by 1.28 mV in their DC trip points, so delay mismatch adds almost nothing. Each comparator's own trip point has 0.81 to 0.91 mV sigma.
+
 ## Ramps and pulse former
 
-- **Ramp node 3 % large.** The 15 um MIM units were sized before the drawn wiring (145 fF on each ramp) and the comparator's load below its crossing (66 fF at tt) were known, so the extracted node was 2.06 pF. Units of 14.75 um give 1.997 pF (an AC deck on the extracted core at tt, cross-checked by the ramp deck's 0.5046 V/us at GTRIM 7).
+- **Ramp node 3 % large.** The 15 um MIM units were sized before the drawn wiring (145 fF on each ramp) and the comparator's load below its crossing (66 fF at tt) were known, so the extracted node was 2.06 pF. Units of 14.75 um gave 1.997 pF (an AC deck on the extracted core at tt, cross-checked by the ramp deck's 0.5046 V/us at GTRIM 7), and the crossings below moved them to 14.82 um.
 - **The schematic core needs GTRIM 1.96 at ff_hot.** Without the wiring its node is 1.86 pF, 7 % fast, which breaks the 2.5-code margin. Ideal capacitors cannot go into eadc_ramps, because LVS refuses them, so every bench of the converter runs the extracted core.
 - **LVS refused the estimated wire loads** in eadc_mirror, eadc_tgate and eadc_ramps. They were removed, and the drawn wiring now stands in their place.
 - **DRC on the first drawing:** notches in li and met1 (li.3, m1.2), merged contacts (ct.1, ct.2), via4 spacing, Magic's tap distance (LU.3) and tap islands placed outside the wells. Each was fixed in layout/eadc_ramps.py.
 - **VDD shorted to IREF on the array's axis,** where two mirrored straps met. The strap was moved off the axis.
 - **RAMPP carried 4.6 fF more wiring than RAMPM,** from met2 lines that were not mirrored. Mirroring them brought the difference to 0.11 fF.
-
 - **Ramp mismatch of 0.22 % with three-segment cells.** The source segment of a series stack carries more than its share of the threshold mismatch, so the Pelgrom estimate (0.15 %) was low. Four segments gave 0.14 %, and the sizing script applies a 1.5 times margin.
 - **Comparator bias 36 % high.** After the cells went to four segments the IBP and IBM stacks were still three deep. They are four deep now.
 - **0.15 uA of leakage at ff_hot** came from L = 0.15 um GTRIM inverters. L = 0.5 um took the mirror from 4.63 to 4.48 uA.
@@ -36,7 +53,7 @@ Each entry is a failure met while building the converter, with its cause and the
 
 ## Control logic
 
-- **The clear could not end 2 ns before the ramp release**, because both changed on the same FREF edge. The first fix released the ramps on a falling FC edge, which locked the ramp start to FC and so removed the phase averaging that the gain trim needs. The ramp reset is now a flop on FREF, and eadc_core delays its release by eleven clkdlybuf4s50_1. The core sees the OR of ramp_rst and its delayed copy, so the reset still asserts at once when FS falls. The release deck gives 2.38 ns of margin at ff_hot and a release delay of 6.4 ns at ss_cold.
+- **The clear could not end 2 ns before the ramp release**, because both changed on the same FREF edge. The first fix released the ramps on a falling FC edge, which locked the ramp start to FC and so removed the phase averaging that the gain trim needs. The ramp reset is now a flop on FREF, and eadc_core delays its release by eleven clkdlybuf4s50_1. The core sees the OR of ramp_rst and its delayed copy, so the reset still asserts at once when FS falls. With the kit cells C-extracted the release deck gives 3.37 ns of margin at ff_hot and a release delay of 9.3 ns at ss_cold (CI run); on the kit's plain cell netlists it was 2.38 and 6.4 ns.
 - **DV flagged the cleared word after reset.** DV now stays low until the first whole conversion after reset has been registered.
 - **RAMP_RST low through reset in Verilator.** Verilator starts every flop at 0, so an asynchronous set that reacts only to an edge never fired. Reset now drives that set as a level, and vlnggen gets `--x-initial-edge`.
 - **False unknown outputs in Icarus.** `$isunknown` of a concatenation was evaluated wrongly. The testbench uses an XOR reduction.
@@ -54,7 +71,49 @@ Each entry is a failure met while building the converter, with its cause and the
 - **Pulse formers set a few ns before their comparator.** At ngspice's default reltol of 1e-3 the transient accepted a Newton solution on the other side of the pulse former's latch. reltol = 1e-4 with Gear integration (signoff's `spice.options`) removed it, at about 20 % more run time.
 - **The supply bench never saw a ramp release.** The logic releases the ramps on FC, and the bench held FC low through the lead-in. FC now starts before the first FS rising edge.
 
+## Supply bench
+
+The supply bench runs the whole macro with the logic as C-extracted kit cells. At signoff's options and with FC free-running it would cost several hundred CPU-minutes, so it uses two levers, each kept only with a recorded comparison. `signoff sim signoff/eadc.toml supply_check --corner tt` converts +2.5 and -7.5 mV three ways:
+
+| Run | Words | Current | CPU seconds |
+|---|---|---|---|
+| FC in the high halves only, low-half FC charge added, reltol 1e-3 (the bench) | 01/0, 10/1 | 32.410 uA | 1118 |
+| FC free-running, reltol 1e-3 | 01/0, 10/1 | 32.371 uA | 2672 |
+| FC in the high halves only, signoff's options (reltol 1e-4, Gear) | 01/0, 10/1 | 32.691 uA | 2302 |
+
+The bench's current is 0.12 % above the free-running FC and 0.86 % below signoff's options, with the same words, so both levers stay. The CPU seconds were taken with the machine shared by other runs.
+
+- **Two wrong codes of the first cut** (+22.5 mV read 6, -27.5 mV read 7) are gone. The cause named in the review was bypass=1, which moved a comparator's delay by 15 ns. The bench now runs without bypass, and `signoff sim signoff/eadc.toml supply --corner tt` reads all 16 codes right (33.9 uA, 14.1 uA held in reset).
+
+## Corner crossings
+
+Each block's shortest deck was run once outside CI at three crossings of the corners, with
+`signoff sim signoff/blocks/eadc.toml mirror_gain tgate comp_delay pulse_release release ramps --corner ff_hot_low_supply,ff_hot_passives_high,ss_cold_passives_low`.
+The corners are ff at 85 C and 1.62 V with res and cap low, ff at 85 C and 1.98 V with res and cap
+high, and ss at -40 C and 1.62 V with res and cap low (ss at -40 C and 1.62 V with res and cap high is
+ss_cold itself).
+
+| Deck | ff, 85 C, 1.62 V | ff, 85 C, passives high | ss, -40 C, passives low |
+|---|---|---|---|
+| mirror_gain: gain at codes 0, 7, 15 | 0.800, 1.011, 1.252 | 0.800, 1.011, 1.252 | 0.800, 1.009, 1.248 |
+| mirror_gain: IREF pin voltage, V | 0.34 | 0.70 | 0.18 |
+| tgate: on-resistance, kohm | 2.91 | 2.37 | 2.05 |
+| tgate: leakage, nA | 0.0043 | 0.0039 | 0.0003 |
+| comp_delay: delay, ns | 51.3 | 50.3 | 47.9 |
+| comp_delay: current, uA | 4.54 | 4.73 | 4.41 |
+| pulse_release: release to Q, ns | 0.17 | 0.13 | 0.28 |
+| release: margin after the clear, ns (kit cells as in the kit) | 4.94 | 3.37 | 7.62 |
+| release: release delay, ns | 5.8 | 4.0 | 9.3 |
+| ramps: needed GTRIM, 14.75 um units | 4.11 | 11.85 | 2.47 |
+| ramps: needed GTRIM, 14.82 um units | 4.38 | 12.18 | 2.74 |
+
+Every block works at every crossing. The ramps missed the project's 2.5-code margin by 0.03 code
+with the passives low against ss transistors, while the high crossing kept 3.15 codes, so the MIM
+unit went from 14.75 to 14.82 um, which leaves 2.74 and 2.82 codes. The release delay reaches 9.3 ns
+at ss with the passives low (and at ss_cold with the kit cells C-extracted), above the 7.5 ns that the last-edge budget allows. That budget has 60 ns
+of margin in the trim bench's last edges (830 to 863 ns), so it stays a note rather than a row.
+
 ## Open
 
-- **Two codes two steps high with the logic as kit cells.** The supply bench at tt read +22.5 mV as 6 and -27.5 mV as 7, both in one of its eight processes, while the same logic in d_cosim converts every case of the convert series at all three corners. The cause has not been found yet. It is on the pending list as conversion_every_code.
-- **Untrimmed offset of about 11 mV sigma.** Half the mismatch samples lie beyond the +/-9.5 mV OTRIM range, against a budget of 2.3 mV sigma. The input pair alone gives about 0.5 mV, so the load diodes, floor-current sources, second-stage mirror and degeneration resistors must be budgeted and enlarged. It is on the pending list as offset_trimmed and offset_held.
+- **The comparator loads the ramp heavily near ground at ff_hot.** Below about 0.15 V of ramp the ramp side's lvt cascode has no room above the NMOS diode, so the tail current moves to the VIN side and the ramp-side pair device sits in triode with its channel charge on the ramp. Between 0.05 and 0.25 V of ramp the comparator takes 185 fF at ff_hot against 66 fF at tt (comp_delay), and the trim at 27 C does not see the hot part of it. The held LSB at ff_hot is 4.81 mV and the last edge at +80 mV is 897 ns (convert at ff_hot), both inside their limits but with little room. A cascode bias that keeps the ramp side conducting down to 0 V would remove it.
+- **Run time of the CI.** The release delay's 44 inverter transitions take about half the time points of a core conversion, and the supply bench with the logic on transistors costs about 8 CPU-minutes a conversion. See the README for the measured table.
