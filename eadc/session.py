@@ -109,12 +109,10 @@ class Session:
             self.command(f"tran {step_s:.6g} {limit_s:.6g}" if self.stopped_at is None else "resume")
         except SimulationError:
             # ngspice reports a pause with the last stored error message, if any, so a step that was
-            # rejected and then retried can make a pause read as a failure. Only a pause at the stop
-            # time with no other complaint is taken as one.
+            # rejected and then retried can make a pause read as a failure. A lone doAnalyses line is
+            # taken as the pause, and the check below still fails a transient that stopped early.
             complaints = self.failures[before:]
             if not complaints or not all(line.startswith("doAnalyses:") for line in complaints):
-                raise
-            if self.vector("time")[-1] < stop_s:
                 raise
             self.failures[before:] = []
         end = self.vector("time")[-1]
