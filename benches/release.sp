@@ -75,19 +75,8 @@ xfref8 FREF VDD valid VSS VSS VDD VDD dv sky130_fd_sc_hd__dfrtp_1
 xfref9 FREF VSS VDD VSS VSS VDD VDD hold0 sky130_fd_sc_hd__dfstp_1
 xfref10 FREF VSS VDD VSS VSS VDD VDD hold1 sky130_fd_sc_hd__dfstp_1
 
-* Release delay and OR, as in eadc_core
-xrstdly1 RAMP_RST VSS VSS VDD VDD rst_delay1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xrstdly2 rst_delay1 VSS VSS VDD VDD rst_delay2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xrstdly3 rst_delay2 VSS VSS VDD VDD rst_delay3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xrstdly4 rst_delay3 VSS VSS VDD VDD rst_delay4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xrstdly5 rst_delay4 VSS VSS VDD VDD rst_delay5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xrstdly6 rst_delay5 VSS VSS VDD VDD rst_delay6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xrstdly7 rst_delay6 VSS VSS VDD VDD rst_delay7 sky130_fd_sc_hd__clkdlybuf4s50_1
-xrstdly8 rst_delay7 VSS VSS VDD VDD rst_delay8 sky130_fd_sc_hd__clkdlybuf4s50_1
-xrstdly9 rst_delay8 VSS VSS VDD VDD rst_delay9 sky130_fd_sc_hd__clkdlybuf4s50_1
-xrstdly10 rst_delay9 VSS VSS VDD VDD rst_delay10 sky130_fd_sc_hd__clkdlybuf4s50_1
-xrstdly11 rst_delay10 VSS VSS VDD VDD rst_delayed sky130_fd_sc_hd__clkdlybuf4s50_1
-xrstor RAMP_RST rst_delayed VSS VSS VDD VDD rst_core sky130_fd_sc_hd__or2_1
+* Release delay and OR, the core's own block
+xrelease VDD VSS RAMP_RST rst_core eadc_release
 
 * ramp_rst loads in the core
 xswp VDD VSS VSS VSS rst_core eadc_tgate
@@ -101,17 +90,6 @@ cwfref FREF VSS 20f
 cwfs fs VSS 10f
 cwclear clear_reg VSS 15f
 cwramp RAMP_RST VSS 25f
-cwrstdly1 rst_delay1 VSS 1f
-cwrstdly2 rst_delay2 VSS 1f
-cwrstdly3 rst_delay3 VSS 1f
-cwrstdly4 rst_delay4 VSS 1f
-cwrstdly5 rst_delay5 VSS 1f
-cwrstdly6 rst_delay6 VSS 1f
-cwrstdly7 rst_delay7 VSS 1f
-cwrstdly8 rst_delay8 VSS 1f
-cwrstdly9 rst_delay9 VSS 1f
-cwrstdly10 rst_delay10 VSS 1f
-cwrstdelayed rst_delayed VSS 2f
 cwrstcore rst_core VSS 25f
 cwrstramps rst_core VSS 10f
 

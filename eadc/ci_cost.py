@@ -1,17 +1,27 @@
-"""Run time of each bench of a signoff run, summed over its runs, for the CI log and the README.
+"""CPU time of each bench of a signoff run, summed over its runs, for the CI log and the README.
 
-Every run is one single-threaded process and signoff starts no more of them than there are cores, so a
-run's wall time stands for its CPU time. A run's time is taken from its folder: from the first file that
-signoff wrote into it to the last file that the run wrote."""
+A command bench prints its own CPU seconds (cpu_s, its processes and every process it started). A deck
+bench is one single-threaded ngspice, and its wall time stands for its CPU time: from the first file that
+signoff wrote into its folder to the last file that the run wrote. Where more processes ran than there
+were cores, that wall time is more than the CPU time, so the table errs high."""
 
 import argparse
 import json
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 
+CPU_LINE = re.compile(r"^cpu_s = (\S+)$", re.M)
+
+
 def run_seconds(folder):
+    log = folder / "command.log"
+    if log.exists():
+        printed = CPU_LINE.findall(log.read_text())
+        if printed:
+            return float(printed[-1])
     times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
     return max(times) - min(times) if len(times) > 1 else 0.0
 

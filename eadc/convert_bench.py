@@ -3,7 +3,7 @@ codes held at the corner's supply and temperature."""
 
 from . import measure
 from .pins import VREF
-from .tester import Environment
+from .tester import Environment, process_cpu_s
 from .trim_bench import LAST_EDGE_MV, trimmed_bench
 
 CENTRES_MV = [2.5, 7.5, 22.5, 37.5, 52.5, 67.5, 77.5]
@@ -35,9 +35,9 @@ def wrong(case, result):
 def main():
     environment = Environment.from_signoff()
     bench, _, _ = trimmed_bench(environment, 100)
-    bench.start(environment.vdd, environment.temp, short_plan=True)
-    errors, short_cases, measured = 0, 0, {}
     pending = list(series())
+    bench.start(environment.vdd, environment.temp, short_plan=True, inputs=pending[0][:2])
+    errors, short_cases, measured = 0, 0, {}
     done = []
     while pending:
         if bench.next_high_s() < 0.99e-6:
@@ -68,6 +68,7 @@ def main():
         "last_edge_ns": measured[LAST_EDGE_MV].last_edge_s * 1e9,
         "short_fs_cases": short_cases,
         "cpu_s_per_conversion": bench.cpu_s_per_conversion,
+        "cpu_s": process_cpu_s(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -18,7 +18,7 @@ def deck_text(models, netlist, edge_count, fc_hz, supply, library):
 .param supply={supply:.6g}
 .option temp=27 klu
 
-{sources(edge_count)}
+{sources(edge_count, fref_drivers=False)}
 xcore VDD 0 IREF gt0 gt1 gt2 gt3 ot0 ot1 ot2 ot3 ot4 ot5 vinp vinm rst pulsep pulsem eadc_core
 
 * logic inputs

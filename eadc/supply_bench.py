@@ -1,9 +1,11 @@
 """Supply bench: the whole macro on transistors, logic as C-extracted kit cells, one conversion per
 magnitude code with signs alternating, split over several ngspice processes.
 
-FC runs only in the FS high halves, and is a DC level in the low halves, where the FC gate is shut and nothing
-that FC reaches depends on the code. The charge that FC draws in a low half is measured once, with the macro
-held in reset (the same state of the FC gate), and added to every conversion."""
+FC runs only from 400 ns after FS rises to the end of the high half, and is a DC level the rest of the time,
+where nothing that FC reaches depends on the code: in the low half the FC gate is shut, and early in the high
+half the window has not opened yet. The charge that FC draws in a low half is measured once with the macro held
+in reset (the same state of the FC gate), the charge of the first 400 ns of a high half once with FC running
+and stopped there, and both are added to every conversion."""
 
 import json
 import subprocess
@@ -14,7 +16,7 @@ from . import measure
 from .pins import VREF
 from .session import Session
 from .tester import (FREF_HALF_S, RELEASE_S, ROOT, WORD_NODES, ConversionBench, Environment, corner_header,
-                     fref_edges, level_includes, sources)
+                     fref_edges, level_includes, process_cpu_s, sources)
 
 PARTS = 4
 CODES_PER_PART = 4
@@ -26,14 +28,24 @@ FC_HZ = 200e6 * (1 + 1 / 1600)
 # The bench runs at reltol 1e-3 in place of signoff's 1e-4, which halves its cost. It is kept only while
 # `supply_check` gives the same words and a current within 1 % at signoff's own options.
 RELTOL = 1e-3
-# FC starts this long before FS rises and stops this long after it falls, low.
+# FC stops this long after FS falls, low.
 FC_MARGIN_S = 10e-9
+# FC starts this long after FS rises. At tt the first pulse edge of the bench's codes (77.5 mV below
+# VREF) comes about 530 ns after FS rises, so the window opens some 25 FC periods later.
+FC_QUIET_S = 400e-9
+# FC runs at least this long before a pulse edge opens the window (ten periods, for the synchroniser)
+WINDOW_MARGIN_S = 50e-9
 FC_EDGE_S = 50e-12
 # FS first rises on the third FREF rising edge after RST_N is released.
 FIRST_FS_RISE = 3
 IDLE_WINDOW_S = (0.2e-6, RELEASE_S)
 # The FC charge of a low half: two microseconds in reset, FC stopped and then running.
 FC_PART_WINDOWS_S = ((1.0e-6, 2.0e-6), (2.0e-6, 3.0e-6))
+
+
+def fc_windows(edges):
+    """Where FC runs in the bench: each FS high half less its first FC_QUIET_S."""
+    return [(rise + FC_QUIET_S, rise + 2 * FREF_HALF_S + FC_MARGIN_S) for rise in fs_rises(edges)]
 
 
 def fs_rises(edges):
@@ -89,8 +101,6 @@ xtop VDD 0 IREF gt0 gt1 gt2 gt3 ot0 ot1 ot2 ot3 ot4 ot5 vinp vinm fref fc rstn d
 class SupplyBench(ConversionBench):
     pulse_nodes = ("xtop.pulsep", "xtop.pulsem")
     reset_node = "xtop.ramp_rst"
-    lead_in_s = 2.6e-6
-    first_in_lead_in = True
 
 
 def codes(part, count=CODES_PER_PART):
@@ -105,7 +115,7 @@ def run_part(environment, part, count=CODES_PER_PART, free_running=False, name=N
     edge_count = 4 * (count + 4) + 16
     models = corner_header(environment, folder)
     edges = fref_edges(edge_count)
-    windows = [(rise - FC_MARGIN_S, rise + 2 * FREF_HALF_S + FC_MARGIN_S) for rise in fs_rises(edges)]
+    windows = fc_windows(edges)
     if free_running:
         windows = [(0.0, edges[-1])]
 
@@ -118,8 +128,8 @@ def run_part(environment, part, count=CODES_PER_PART, free_running=False, name=N
     bench.codes = {"otrim": OTRIM, "gtrim": GTRIM}
     first = VREF + codes(part, count)[0] / 1000
     bench.start(environment.vdd, environment.temp, inputs=(first, VREF))
-    if not any(start < bench.edges[bench.fs_index] < stop for start, stop in windows):
-        raise SystemExit(f"part {part}: the FC windows miss the FS rising edge at {bench.edges[bench.fs_index]:.4g} s")
+    if not any(start < bench.edges[bench.fs_index + 2] < stop for start, stop in windows):
+        raise SystemExit(f"part {part}: FC does not run at the FS falling edge at {bench.edges[bench.fs_index + 2]:.4g} s")
     time, current = bench.time, -bench.session.vector("i(vsupply)")
     idle = measure.average(time, current, *IDLE_WINDOW_S)
     for difference in codes(part, count):
@@ -129,6 +139,10 @@ def run_part(environment, part, count=CODES_PER_PART, free_running=False, name=N
     errors = 0
     for difference, result in zip(codes(part, count), bench.conversions):
         errors += (not result.data_valid) or measure.code_error(difference, result.sign, result.magnitude)
+        opened = min(edge for edge in (result.edge_plus_s, result.edge_minus_s, float("inf")) if edge is not None)
+        if not free_running and opened - result.start_s < FC_QUIET_S + WINDOW_MARGIN_S:
+            raise SystemExit(f"part {part}: the window opened {(opened - result.start_s) * 1e9:.0f} ns after FS rose, "
+                             f"before FC had run {WINDOW_MARGIN_S * 1e9:.0f} ns")
     first, last = bench.conversions[0].start_s, bench.edges[bench.fs_index]
     time, current = bench.session.vector("time"), -bench.session.vector("i(vsupply)")
     charge = measure.average(time, current, first, last) * (last - first)
@@ -156,6 +170,35 @@ def run_fc_part(environment):
     return {"charge": (running - stopped) * 2 * FREF_HALF_S, "cpu_s": cpu_s}
 
 
+def run_fc_high_part(environment):
+    """The charge that FC draws in the first FC_QUIET_S of a high half, where the window is still shut: the
+    first conversion after reset at zero input with FC running there, against the second with FC stopped."""
+    folder = environment.folder / "fc_high"
+    folder.mkdir(parents=True, exist_ok=True)
+    models = corner_header(environment, folder)
+    edge_count = 24
+    first, second = fs_rises(fref_edges(edge_count))[:2]
+
+    def write_deck(supply):
+        deck = folder / "top.sp"
+        deck.write_text(deck_text(models, environment.netlist, edge_count, supply,
+                                  [(first - FC_MARGIN_S, first + FC_QUIET_S)]))
+        return deck
+
+    bench = SupplyBench(folder, write_deck, edge_count)
+    bench.codes = {"otrim": OTRIM, "gtrim": GTRIM}
+    bench.start(environment.vdd, environment.temp)
+    bench.run_to(second + FC_QUIET_S + 20e-9)
+    time = bench.time
+    for node in SupplyBench.pulse_nodes:
+        for rise in (first, second):
+            if measure.first_crossing(time, bench.session.vector(node), environment.vdd / 2, rise, rise + FC_QUIET_S):
+                raise SystemExit(f"fc_high: {node} rose within {FC_QUIET_S * 1e9:.0f} ns of FS rising at {rise:.4g} s")
+    current = -bench.session.vector("i(vsupply)")
+    running, stopped = (measure.average(time, current, rise, rise + FC_QUIET_S) for rise in (first, second))
+    return {"charge": (running - stopped) * FC_QUIET_S, "cpu_s": bench.cpu_s}
+
+
 def run_parts(names):
     processes = {name: subprocess.Popen([sys.executable, "-m", "eadc.supply_bench", "part", name], cwd=ROOT,
                                         stdout=subprocess.PIPE, text=True) for name in names}
@@ -172,9 +215,9 @@ def supply_check():
     """The supply bench's two levers against two conversions without them: FC in the high halves only
     with the low halves' FC charge added, against FC free-running, and reltol 1e-3 against signoff's
     options (FC gated the same way in both)."""
-    results = run_parts(["fc", "gated", "free", "signoff"])
-    fc = results.pop("fc")
-    current = {name: (result["charge"] + (name != "free") * result["conversions"] * fc["charge"]) / result["seconds"]
+    results = run_parts(["fc", "fc_high", "gated", "free", "signoff"])
+    added = results.pop("fc")["charge"] + results.pop("fc_high")["charge"]
+    current = {name: (result["charge"] + (name != "free") * result["conversions"] * added) / result["seconds"]
                for name, result in results.items()}
     for name, result in results.items():
         print(f"# {name}: words {' '.join(result['words'])}, {current[name] * 1e6:.4f} uA, {result['cpu_s']:.0f} CPU seconds")
@@ -190,6 +233,8 @@ def main():
         part = sys.argv[2]
         if part == "fc":
             result = run_fc_part(environment)
+        elif part == "fc_high":
+            result = run_fc_high_part(environment)
         elif part in ("gated", "free", "signoff"):
             result = run_part(environment, 0, count=2, free_running=part == "free", name=part,
                               reltol=None if part == "signoff" else RELTOL)
@@ -200,20 +245,21 @@ def main():
     if sys.argv[1:] == ["check"]:
         supply_check()
         return
-    results = run_parts([str(part) for part in range(PARTS)] + ["fc"])
-    fc = results.pop("fc")
+    results = run_parts([str(part) for part in range(PARTS)] + ["fc", "fc_high"])
+    fc, fc_high = results.pop("fc"), results.pop("fc_high")
     for name, result in results.items():
         print(f"# part {name}: codes {codes(int(name))} read {' '.join(result['words'])}")
     conversions = sum(result["conversions"] for result in results.values())
-    charge = sum(result["charge"] for result in results.values()) + conversions * fc["charge"]
+    charge = sum(result["charge"] for result in results.values()) + conversions * (fc["charge"] + fc_high["charge"])
     seconds = sum(result["seconds"] for result in results.values())
     figures = {
         "idd_ua": charge / seconds * 1e6,
         "code_errors": sum(result["errors"] for result in results.values()),
         "idd_idle_ua": sum(result["idle_a"] for result in results.values()) / len(results) * 1e6,
         "fc_low_half_pc": fc["charge"] * 1e12,
+        "fc_quiet_high_half_pc": fc_high["charge"] * 1e12,
         "cpu_s_per_conversion": sum(result["cpu_s"] for result in results.values()) / conversions,
-        "cpu_s": sum(result["cpu_s"] for result in results.values()) + fc["cpu_s"],
+        "cpu_s": process_cpu_s(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import re
+import resource
 import time as clock
 from pathlib import Path
 
@@ -19,6 +20,12 @@ SHORT_HALF_S = 350e-9
 SOURCE_RESISTOR = "w=1 l=61"
 TRIM_PINS = [f"ot{bit}" for bit in range(6)] + [f"gt{bit}" for bit in range(4)]
 WORD_NODES = ["sign1", "sign0", "mag3", "mag2", "mag1", "mag0"]
+
+
+def process_cpu_s():
+    """User and system seconds of this process and of every process it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 @dataclasses.dataclass(frozen=True)
@@ -95,11 +102,17 @@ def level_includes(netlist, levels):
     return "\n".join(f'.include "{ROOT}/spice/{level}.sp"' for level in levels if level not in defined)
 
 
-def sources(edge_count, driver_supply="VDD", held_in_reset=False):
+def sources(edge_count, driver_supply="VDD", held_in_reset=False, fref_drivers=True):
     """Supply, IREF, inputs through their source impedance, trim pins, FREF and RST_N, shared by every deck.
-    FREF has a regular plan and one with a short FS high half, and fselect picks one per transient."""
+    FREF has a regular plan and one with a short FS high half, and fselect picks one per transient. Without
+    its drivers FREF reaches only a digital input, where an edge's shape means nothing."""
     regular, short = fref_edges(edge_count), fref_edges(edge_count, short=True)
     trims = "\n".join(f"v{pin} {pin} 0 dc 0" for pin in TRIM_PINS)
+    fref = "bfref fref{source} 0 v = {{supply}} * (v(fselect) > 0.5 ? v(fref_short) : v(fref_regular))".format(
+        source="_source" if fref_drivers else "")
+    if fref_drivers:
+        fref += (f"\nxfref1 fref_source 0 0 {driver_supply} {driver_supply} fref_bar sky130_fd_sc_hd__inv_2"
+                 f"\nxfref2 fref_bar 0 0 {driver_supply} {driver_supply} fref sky130_fd_sc_hd__inv_2")
     reset = "dc 0" if held_in_reset else f"pwl(0 0 {RELEASE_S:.9g} 0 {RELEASE_S + 1e-9:.9g} {{supply}})"
     return f"""vsupply VDD 0 dc {{supply}}
 iref IREF 0 dc 1u
@@ -116,13 +129,11 @@ cinm vinm 0 1p
 * trim pins
 {trims}
 
-* FREF through two inverters
+* FREF
 vfref_regular fref_regular 0 pwl({pwl(regular)})
 vfref_short fref_short 0 pwl({pwl(short)})
 vfselect fselect 0 dc 0
-bfref fref_source 0 v = {{supply}} * (v(fselect) > 0.5 ? v(fref_short) : v(fref_regular))
-xfref1 fref_source 0 0 {driver_supply} {driver_supply} fref_bar sky130_fd_sc_hd__inv_2
-xfref2 fref_bar 0 0 {driver_supply} {driver_supply} fref sky130_fd_sc_hd__inv_2
+{fref}
 
 vrstn rstn_source 0 {reset}
 """
@@ -138,22 +149,35 @@ class ConversionBench:
     # against 5 ns the pulse edges of a conversion at tt moved by 0.1 ns together and by 2 ps apart,
     # with 23 % fewer time points.
     step_s = 20e-9
-    lead_in_s = 4.5e-6
-    # measure the conversion that the lead-in has just begun, with the inputs given to start
-    first_in_lead_in = False
+    # The lead-in ends just after the first ramp release, three FREF periods after RST_N rises, and that
+    # first whole conversion is measured with the inputs and codes given to start. Its time difference at
+    # tt lay 3.4 ps (0.002 mV) from the third conversion's.
+    lead_in_s = 2.6e-6
 
     def __init__(self, folder, write_deck, edge_count):
         self.folder = Path(folder)
         self.write_deck, self.edge_count = write_deck, edge_count
         self.session = Session(self.folder / "ngspice.log")
         self.loaded = False
-        self.conversions, self.cpu_s, self.vdd = [], 0.0, 1.8
+        self.conversions, self.cpu_s, self.vdd, self.skipped = [], 0.0, 1.8, 0
         self.codes = dict(pins.UNTRIMMED)
 
     # pins
 
+    def under_way(self):
+        """A conversion has begun that no convert has taken yet (only after the lead-in)."""
+        stopped = self.session.stopped_at
+        return stopped is not None and stopped > self.edges[self.fs_index]
+
+    def skip(self):
+        """Let the conversion under way pass unread: a tester changes a pin only between conversions."""
+        self.fs_index += 4
+        self.skipped += 1
+
     def set_trim(self, otrim, gtrim):
         otrim, gtrim = pins.check_codes(otrim, gtrim)
+        if self.under_way() and {"otrim": otrim, "gtrim": gtrim} != self.codes:
+            self.skip()
         self.codes = {"otrim": otrim, "gtrim": gtrim}
         for bit, level in enumerate(pins.otrim_bits(otrim)):
             self.session.command(f"alter vot{bit} dc={self.vdd * level}")
@@ -177,10 +201,10 @@ class ConversionBench:
         self.session.load(self.write_deck(vdd))
         self.loaded = True
         self.session.command(f"option temp={temp:.6g}")
+        self.session.new_transient()
         self.session.command(f"alter vfselect dc={1 if short_plan else 0}")
         self.set_trim(**self.codes)
         self.set_inputs(*inputs)
-        self.session.new_transient()
         self.edges = fref_edges(self.edge_count, short_plan)
         self._run(RELEASE_S + self.lead_in_s)
         falls = measure.crossings(self.time, self.session.vector(self.reset_node), vdd / 2, rising=False)
@@ -188,9 +212,10 @@ class ConversionBench:
         if not falls:
             raise SimulationError("ramp_rst never fell after RST_N was released")
         self.fs_index = max(index for index, edge in enumerate(self.edges) if edge < falls[-1])
-        if not self.first_in_lead_in:
-            while self.edges[self.fs_index] < self.session.stopped_at + SETTLE_S:
-                self.fs_index += 4
+
+    def run_to(self, until):
+        """Run on to a time without taking a conversion."""
+        self._run(until)
 
     def _run(self, until):
         used = clock.process_time()
@@ -200,13 +225,13 @@ class ConversionBench:
 
     def convert(self, vinp, vinm):
         """One conversion of the inputs at the next FS rising edge. The word is read just before the next one."""
+        if self.under_way() and (vinp, vinm) != self.inputs:
+            self.skip()
         start, fall, following = (self.edges[self.fs_index + step] for step in (0, 2, 4))
         if following > self.edges[-1]:
             raise SimulationError("the FREF plan has no more conversions")
         if self.session.stopped_at < start:
             self.set_inputs(vinp, vinm)
-        elif (vinp, vinm) != self.inputs:
-            raise SimulationError("a conversion under way can't take new inputs")
         self._run(following - SETTLE_S)
         self._check_data_valid(start)
         pulses = {name: measure.first_crossing(self.time, self.session.vector(name), self.vdd / 2, start, fall + 5e-9)

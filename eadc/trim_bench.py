@@ -6,7 +6,7 @@ import sys
 from . import trim
 from .cosim_deck import core_bench
 from .pins import UNTRIMMED, VREF
-from .tester import Environment
+from .tester import Environment, process_cpu_s
 
 TRIM_VDD, TRIM_TEMP = 1.8, 27.0
 LAST_EDGE_MV = 80.0
@@ -44,6 +44,7 @@ def main():
         "offset_trimmed_mv": trimmed, "offset_held_mv": held, "last_edge_ns": edge.last_edge_s * 1e9,
         "otrim_code": codes.otrim, "gtrim_code": codes.gtrim, "trim_conversions": codes.conversions,
         "code15_fraction": codes.weights[codes.gtrim].fraction, "cpu_s_per_conversion": bench.cpu_s_per_conversion,
+        "cpu_s": process_cpu_s(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

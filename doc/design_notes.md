@@ -53,7 +53,8 @@ The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch sa
 
 ## Control logic
 
-- **The clear could not end 2 ns before the ramp release**, because both changed on the same FREF edge. The first fix released the ramps on a falling FC edge, which locked the ramp start to FC and so removed the phase averaging that the gain trim needs. The ramp reset is now a flop on FREF, and eadc_core delays its release by eleven clkdlybuf4s50_1. The core sees the OR of ramp_rst and its delayed copy, so the reset still asserts at once when FS falls. With the kit cells C-extracted the release deck gives 3.37 ns of margin at ff_hot and a release delay of 9.3 ns at ss_cold (CI run); on the kit's plain cell netlists it was 2.38 and 6.4 ns.
+- **The clear could not end 2 ns before the ramp release**, because both changed on the same FREF edge. The first fix released the ramps on a falling FC edge, which locked the ramp start to FC and so removed the phase averaging that the gain trim needs. The ramp reset is now a flop on FREF, and the core delays its release (eadc_release). The core sees the OR of ramp_rst and its delayed copy, so the reset still asserts at once when FS falls.
+- **The release delay took half the run time of every core bench.** Eleven clkdlybuf4s50_1 made 88 gate transitions a conversion, and a 8.7 us transient of the core at tt took 25.4 s against 8.8 s with no delay at all. One RC (24 kohm of res_high_po, a 10 um MIM) between two kit inverters now gives the delay with four transitions, in 11.9 s. Its resistor and MIM follow the res and cap corners, which the kit's corners pair with the transistors, so the delay still tracks the logic: `signoff sim signoff/eadc.toml release --corner tt,ss_cold,ff_hot` gives a margin of 3.70, 5.67 and 2.76 ns after the clear, and a release delay of 4.6, 7.3 and 3.4 ns (the chain gave 5.4, 9.3 and 4.0 ns, and 9.3 ns was past the 7.5 ns of the last-edge budget).
 - **DV flagged the cleared word after reset.** DV now stays low until the first whole conversion after reset has been registered.
 - **RAMP_RST low through reset in Verilator.** Verilator starts every flop at 0, so an asynchronous set that reacts only to an edge never fired. Reset now drives that set as a level, and vlnggen gets `--x-initial-edge`.
 - **False unknown outputs in Icarus.** `$isunknown` of a concatenation was evaluated wrongly. The testbench uses an XOR reduction.
@@ -71,19 +72,21 @@ The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch sa
 - **Pulse formers set a few ns before their comparator.** At ngspice's default reltol of 1e-3 the transient accepted a Newton solution on the other side of the pulse former's latch. reltol = 1e-4 with Gear integration (signoff's `spice.options`) removed it, at about 20 % more run time.
 - **The supply bench never saw a ramp release.** The logic releases the ramps on FC, and the bench held FC low through the lead-in. FC now starts before the first FS rising edge.
 
+- **CI took 372 CPU-minutes against about 200.** Besides the release delay above, every transient of the core benches threw two conversions away after reset: the lead-in ran to 5.2 us and the first conversion measured began at 7.25 us. The first whole conversion after reset (at 3.25 us) differs from the third by 3.4 ps of time difference at tt (0.002 mV), so it is now measured, and a trim code or input changed while a conversion is under way lets that conversion pass unread, as a tester would. FREF reaches the d_cosim logic straight from its source, because the two kit inverters that drove it cost about 40 time points an edge and only the supply bench's kit-cell logic sees an edge's shape. The trim bench went from about 256 to 80 CPU-seconds a sample at tt.
+
 ## Supply bench
 
-The supply bench runs the whole macro with the logic as C-extracted kit cells. At signoff's options and with FC free-running it would cost several hundred CPU-minutes, so it uses two levers, each kept only with a recorded comparison. `signoff sim signoff/eadc.toml supply_check --corner tt` converts +2.5 and -7.5 mV three ways:
+The supply bench runs the whole macro with the logic as C-extracted kit cells. Almost all of its time goes to FC: with FC running a 100 ns stretch takes about 880 time points, against 5 with FC stopped. At signoff's options and with FC free-running it would cost several hundred CPU-minutes, so it uses three levers, each kept only with a recorded comparison. reltol is 1e-3. FC is a DC level in the low halves, where the FC gate is shut, and in the first 400 ns of each high half, before any pulse edge of the bench's codes can open the window (the first comes about 530 ns after FS rises, and the bench stops if a window opens less than 50 ns after FC starts). The charge that FC draws in those stretches is measured once (a low half held in reset, and the first 400 ns of a high half with FC running against stopped) and added to every conversion. `signoff sim signoff/eadc.toml supply_check --corner tt` converts +2.5 and -7.5 mV three ways:
 
 | Run | Words | Current | CPU seconds |
 |---|---|---|---|
-| FC in the high halves only, low-half FC charge added, reltol 1e-3 (the bench) | 01/0, 10/1 | 32.410 uA | 1118 |
-| FC free-running, reltol 1e-3 | 01/0, 10/1 | 32.371 uA | 2672 |
-| FC in the high halves only, signoff's options (reltol 1e-4, Gear) | 01/0, 10/1 | 32.691 uA | 2302 |
+| FC from 400 ns after FS rises to FS falling, its charge outside that added, reltol 1e-3 (the bench) | 01/0, 10/1 | 32.191 uA | 406 |
+| FC free-running, reltol 1e-3 | 01/0, 10/1 | 32.336 uA | 1626 |
+| FC as in the bench, signoff's options (reltol 1e-4, Gear) | 01/0, 10/1 | 32.391 uA | 826 |
 
-The bench's current is 0.12 % above the free-running FC and 0.86 % below signoff's options, with the same words, so both levers stay. The CPU seconds were taken with the machine shared by other runs.
+The bench's current is 0.45 % below the free-running FC and 0.62 % below signoff's options, with the same words, so the levers stay. FC adds 3.0 pC in a low half and 12.1 pC in the first 400 ns of a high half, where the open clock gate and the synchroniser draw about 30 uA. The CPU seconds were taken with the machine shared by other runs. Before the high-half lever the bench matched the free-running FC to 0.12 % and signoff's options to 0.86 %.
 
-- **Two wrong codes of the first cut** (+22.5 mV read 6, -27.5 mV read 7) are gone. The cause named in the review was bypass=1, which moved a comparator's delay by 15 ns. The bench now runs without bypass, and `signoff sim signoff/eadc.toml supply --corner tt` reads all 16 codes right (33.9 uA, 14.1 uA held in reset).
+- **Two wrong codes of the first cut** (+22.5 mV read 6, -27.5 mV read 7) are gone. The cause named in the review was bypass=1, which moved a comparator's delay by 15 ns. The bench now runs without bypass, and `signoff sim signoff/eadc.toml supply --corner tt` reads all 16 codes right (33.7 uA, 14.1 uA held in reset).
 
 ## Corner crossings
 
@@ -102,18 +105,21 @@ ss_cold itself).
 | comp_delay: delay, ns | 51.3 | 50.3 | 47.9 |
 | comp_delay: current, uA | 4.54 | 4.73 | 4.41 |
 | pulse_release: release to Q, ns | 0.17 | 0.13 | 0.28 |
-| release: margin after the clear, ns (kit cells as in the kit) | 4.94 | 3.37 | 7.62 |
-| release: release delay, ns | 5.8 | 4.0 | 9.3 |
+| release: margin after the clear, ns, eleven delay cells (kit cells as in the kit) | 4.94 | 3.37 | 7.62 |
+| release: release delay, ns, eleven delay cells | 5.8 | 4.0 | 9.3 |
+| release: margin after the clear, ns, RC delay | 3.08 | 4.71 | 3.50 |
+| release: release delay, ns, RC delay | 4.0 | 5.4 | 5.1 |
 | ramps: needed GTRIM, 14.75 um units | 4.11 | 11.85 | 2.47 |
 | ramps: needed GTRIM, 14.82 um units | 4.38 | 12.18 | 2.74 |
 
 Every block works at every crossing. The ramps missed the project's 2.5-code margin by 0.03 code
 with the passives low against ss transistors, while the high crossing kept 3.15 codes, so the MIM
-unit went from 14.75 to 14.82 um, which leaves 2.74 and 2.82 codes. The release delay reaches 9.3 ns
-at ss with the passives low (and at ss_cold with the kit cells C-extracted), above the 7.5 ns that the last-edge budget allows. That budget has 60 ns
-of margin in the trim bench's last edges (830 to 863 ns), so it stays a note rather than a row.
+unit went from 14.75 to 14.82 um, which leaves 2.74 and 2.82 codes. The chain of delay cells reached 9.3 ns
+at ss with the passives low (and at ss_cold with the kit cells C-extracted), above the 7.5 ns that the last-edge
+budget allows. The RC delay that replaced it was run at the same crossings with
+`signoff sim signoff/blocks/eadc.toml release --corner ff_hot_low_supply,ff_hot_passives_high,ss_cold_passives_low`
+and stays between 4.0 and 5.4 ns there, with at least 3.08 ns of margin.
 
 ## Open
 
 - **The comparator loads the ramp heavily near ground at ff_hot.** Below about 0.15 V of ramp the ramp side's lvt cascode has no room above the NMOS diode, so the tail current moves to the VIN side and the ramp-side pair device sits in triode with its channel charge on the ramp. Between 0.05 and 0.25 V of ramp the comparator takes 185 fF at ff_hot against 66 fF at tt (comp_delay), and the trim at 27 C does not see the hot part of it. The held LSB at ff_hot is 4.81 mV and the last edge at +80 mV is 897 ns (convert at ff_hot), both inside their limits but with little room. A cascode bias that keeps the ramp side conducting down to 0 V would remove it.
-- **Run time of the CI.** The release delay's 44 inverter transitions take about half the time points of a core conversion, and the supply bench with the logic on transistors costs about 8 CPU-minutes a conversion. See the README for the measured table.
