@@ -227,35 +227,41 @@ Review of the first transistor cut
      - Ramp start free of FC, four FC phases a code with the mean magnitude as a guide, ties settled
        toward the guide.
      - convert.lsb_mv at every corner.
-       Run: 4.99 mV at tt, 5.03 mV at ss_cold, 4.81 mV at ff_hot (CI run, convert), met.
+       Run: 5.00 mV at tt, 4.90 mV at ss_cold, 4.83 mV at ff_hot (CI run at f956399, convert), met.
    * - R25
      - Ramp release on an FC edge (R19).
      - serious
-     - ramp_rst is a flop on FREF, and eadc_core delays its release by eleven clkdlybuf4s50_1 and ORs
-       it with the undelayed signal.
+     - ramp_rst is a flop on FREF, and eadc_core delays its release through eadc_release (one RC
+       between two kit inverters) and ORs it with the undelayed signal.
      - release deck, row release_margin (at least 2 ns).
-       Run: margin 3.37 ns at ff_hot, 4.50 ns at tt, 7.62 ns at ss_cold; release delay 4.0, 5.4 and
-       9.3 ns (CI run, kit cells C-extracted).
+       Run: margin 2.76 ns at ff_hot, 3.70 ns at tt, 5.67 ns at ss_cold; release delay 3.4, 4.6 and
+       7.3 ns (CI run at f956399, kit cells C-extracted), met.
    * - R26
      - Supply bench tolerances (bypass=1 and reltol 1e-3) moved a comparator's delay by 15 ns, the
        size of the two wrong codes.
      - serious
      - No bypass. reltol 1e-3 only with a recorded comparison at signoff's options.
      - supply_check (two conversions each way), supply at tt.
-       Run: supply_check gives the same words, 0.12 % from FC free-running and 0.86 % from signoff's options; supply at tt reads all 16 codes right, 33.9 uA (CI run), met.
+       Run: supply_check gives the same words, 0.45 % from FC free-running and 0.62 % from signoff's options
+       with FC also held in the first 400 ns of each high half; supply at tt reads all 16 codes right,
+       33.7 uA (CI run at f956399), met.
    * - R27
      - Last edge at 877 ns against 900 ns.
      - serious
      - R20, R24 and R25.
      - convert.last_edge_ns at every corner and the +80 mV edge of every trim sample.
-       Run: 843.9 ns at tt, 832.3 ns at ss_cold, 897.2 ns at ff_hot (CI run, convert), met with little room at ff_hot; trim samples 830 to 898 ns.
+       Run: 843.3 ns at tt, 852.3 ns at ss_cold, 896.8 ns at ff_hot (CI run at f956399, convert), met with
+       little room at ff_hot. Trim samples 830 to 856 ns at tt and ss_cold, 891 to 905 ns at ff_hot: one
+       sample of 10 is 4.7 ns past 900 ns, open (design notes).
    * - R28
      - CI cost of 292 CPU-minutes.
      - serious
      - At most 24 conversions in the trim, KLU, merged parallel fingers in the extracted core, and the
        supply bench's levers with their comparison.
      - CI prints each bench's CPU-minutes.
-       Run: 372 CPU-minutes (53.8 minutes on 8 cores), over the target of about 200; not met yet.
+       Run: 166 CPU-minutes from bash `times` (27.2 minutes on 8 cores, CI run at f956399), met, after
+       the release delay became one RC, the first whole conversion after reset was measured and the
+       supply bench held FC in the first 400 ns of each high half.
    * - R29
      - The plan's CI budget was short by about 110 CPU-minutes.
      - serious
@@ -280,13 +286,15 @@ Review of the first transistor cut
      - minor
      - MIM line added, the search settles in the middle of the SIGN 11 band.
      - trim.offset_trimmed_mv over the samples.
-       Run: worst of 10 samples 0.340 mV at tt, -0.328 mV at ss_cold, 0.299 mV at ff_hot; held at the corner -1.06 mV at ss_cold and 0.634 mV at ff_hot (CI run), met.
+       Run: worst of 10 samples 0.273 mV at tt, 0.299 mV at ss_cold, 0.310 mV at ff_hot; held at the corner
+       1.24 mV at ss_cold and 1.19 mV at ff_hot (CI run at f956399), met.
    * - R33
      - After reset the first DV flagged the cleared word.
      - minor
      - DV stays low until the first whole conversion has been registered.
-     - tb/eadc_ctrl_tb.sv (first DV after power-up and after a reset inside a conversion).
-       Run: pytest tests/test_rtl.py passed.
+     - logic bench (tb/eadc_ctrl_tb.sv around rtl/eadc_model.sv), first DV after power-up and after a
+       reset inside a conversion.
+       Run: `signoff sim signoff/eadc.toml logic --corner tt`, 477 checks, 0 failures, met.
    * - R34
      - Dynamic offset: 9.16 mV sigma of the first cut's converter, about 5.6 mV of it from delay
        mismatch of a slow second stage.

@@ -55,9 +55,9 @@ $(RTL_BUILD)/eadc_ctrl_cosim.so: $(RTL_COSIM_SOURCES) mk/rtl.mk
 	@test -f $(RTL_BUILD)/cosim/eadc_ctrl_cosim.so || { cat $(RTL_BUILD)/cosim/vlnggen.log; echo "vlnggen built no library" >&2; exit 1; }
 	cp $(RTL_BUILD)/cosim/eadc_ctrl_cosim.so $@
 
-$(RTL_BUILD)/eadc_ctrl_tb.vvp: tb/eadc_ctrl_tb.sv $(RTL_SOURCES)
+$(RTL_BUILD)/eadc_ctrl_tb.vvp: tb/eadc_ctrl_tb.sv rtl/eadc_model.sv $(RTL_SOURCES)
 	@mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ -s eadc_ctrl_tb tb/eadc_ctrl_tb.sv $(RTL_SOURCES)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s eadc_ctrl_tb tb/eadc_ctrl_tb.sv rtl/eadc_model.sv $(RTL_SOURCES)
 
 rtl-test: $(RTL_BUILD)/eadc_ctrl_tb.vvp
 	vvp -n $< > $(RTL_BUILD)/eadc_ctrl_tb.log; status=$$?; cat $(RTL_BUILD)/eadc_ctrl_tb.log; \

@@ -65,8 +65,8 @@ module eadc_ctrl (
   // Ramp reset
   // A second flop beside the divider, so it falls on the FREF edge that raises FS and rises on
   // the edge that drops it. The clear ends on the same edge, and a pulse former can set at the
-  // moment of release, so eadc_core delays the release by a chain of kit cells to keep the
-  // detector live first. FC must never time the release, because the gain search and the DNL
+  // moment of release, so eadc_core delays the release (eadc_release) to keep the detector
+  // live first. FC must never time the release, because the gain search and the DNL
   // sweep need the FC phase to move against the ramp start.
   always_ff @(posedge FREF or posedge hold)
     if (hold) RAMP_RST <= 1'b1;

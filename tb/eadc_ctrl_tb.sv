@@ -1,13 +1,15 @@
-// Self-checking testbench of eadc_ctrl around a behavioural stand-in for the analog core
+// Self-checking testbench of eadc_ctrl around the real-number model of the analog core
 `timescale 1ns / 1ps
 
-module eadc_ctrl_tb;
+module eadc_ctrl_tb #(
+    parameter MODEL_PARAMETERS = "tb/eadc_model_ideal.txt"
+);
 
   logic       FREF = 1'b0;
   logic       FC = 1'b0;
   logic       RST_N = 1'b1;
-  logic       PULSEP = 1'b0;
-  logic       PULSEM = 1'b0;
+  logic       PULSEP;
+  logic       PULSEM;
   logic       RAMP_RST;
   logic       DV;
   logic [1:0] SIGN;
@@ -55,59 +57,23 @@ module eadc_ctrl_tb;
     end
   end
 
-  // Analog core stand-in
-  // The core releases ramp_rst through its own delay and asserts it at once. The delay is taken
-  // at its fast-corner value, the least lead over the clear. Edges follow the release at
-  // 600 ns + 2 ns/mV above 0.3 V, and an input at or below the ramp's start sets its pulse
-  // former at once.
-  localparam real CORE_RELEASE_DELAY = 2.6;
+  // Analog core, from the real-number model with an ideal core's parameters
+  // The common lag moves both edges against FC by raising the common mode of both inputs.
+  localparam real RAMP_SLOPE_V_PER_NS = 0.0005;
 
-  logic core_reset = 1'b1;
-  realtime last_ramp_reset = 0.0;
+  logic core_reset;
 
-  always @(posedge RAMP_RST) core_reset = 1'b1;
+  eadc_model #(.PARAMETERS(MODEL_PARAMETERS)) core (
+      .vinp(vinp + common_delay * RAMP_SLOPE_V_PER_NS),
+      .vinm(vinm + common_delay * RAMP_SLOPE_V_PER_NS),
+      .ramp_rst(RAMP_RST),
+      .gtrim(4'd7),
+      .otrim(6'd0),
+      .pulsep(PULSEP),
+      .pulsem(PULSEM)
+  );
 
-  always @(negedge RAMP_RST) begin
-    #(CORE_RELEASE_DELAY);
-    if (!RAMP_RST) core_reset = 1'b0;
-  end
-
-  function automatic real edge_delay(input real volts);
-    real delay;
-    delay = 600.0 + 2000.0 * (volts - 0.3);
-    if (delay < 0.0) delay = 0.0;
-    return delay + common_delay;
-  endfunction
-
-  always @(posedge core_reset) begin
-    last_ramp_reset = $realtime;
-    PULSEP = 1'b0;
-    PULSEM = 1'b0;
-  end
-
-  always begin : vinp_side
-    realtime released;
-    real delay;
-    @(negedge core_reset);
-    released = $realtime;
-    delay = edge_delay(vinp);
-    if (delay < 1900.0) begin
-      #(delay);
-      if (!core_reset && last_ramp_reset <= released) PULSEP = 1'b1;
-    end
-  end
-
-  always begin : vinm_side
-    realtime released;
-    real delay;
-    @(negedge core_reset);
-    released = $realtime;
-    delay = edge_delay(vinm);
-    if (delay < 1900.0) begin
-      #(delay);
-      if (!core_reset && last_ramp_reset <= released) PULSEM = 1'b1;
-    end
-  end
+  assign core_reset = core.core_reset;
 
   // Unknown outputs once reset has been asserted
   // Icarus reads $isunknown of a concatenation wrongly, so the XOR reduction is used.

@@ -26,17 +26,6 @@ def built():
     return BUILD
 
 
-def test_testbench_passes():
-    result = make("rtl-test")
-    lines = result.stdout.splitlines()
-    failures = [line for line in lines if line.startswith("FAIL")]
-    assert result.returncode == 0, "\n".join(failures) or result.stderr
-    assert not failures
-    summary = re.fullmatch(r"(\d+) passed, (\d+) failed", lines[-1])
-    assert summary and int(summary.group(1)) > 0 and summary.group(2) == "0"
-    assert "unknown_outputs = 0" in lines
-
-
 def test_spice_netlist(built):
     spice = (built / "eadc_ctrl.sp").read_text().splitlines()
     assert SUBCKT in spice

@@ -20,45 +20,50 @@ Two matched ramps start from ground when FS rises and climb at 0.5 V/us. Each ra
 
 ## Results
 
-Not met yet: the rows that need the real-number model (dnl, missing_codes, model_agreement) and the logic's own bench and flow (logic_bench, logic_reset and the flow rows) are not built, and CI takes 372 CPU-minutes against its target of about 200 (below). Every transistor row below is met.
+Not met yet: the rows that need the model's d_cosim runner (dnl, missing_codes, model_agreement) and the logic's flow rows are not built. Every transistor row below is met, and so is the logic bench.
 
-The figures come from the last CI run (`bash .ci/run` on a clean clone, commit 448b890, 53.8 minutes on 8 cores, SIGNOFF OPEN for eadc.toml with only the pending rows open and SIGNOFF PASS for ramps.toml), which runs `signoff run signoff/eadc.toml` with the matched core drawn and C-extracted. Rows with samples hold over the 10 fixed mismatch samples of each corner, and the table gives the worst sample. The detail is in doc/datasheet.md.
+The transistor figures come from the CI run on a clean clone at commit f956399 (`bash .ci/run`, 27.2 minutes on 8 cores, SIGNOFF OPEN for eadc.toml with only the pending rows open and SIGNOFF PASS for ramps.toml), which runs `signoff run signoff/eadc.toml` with the matched core drawn and C-extracted. Rows with samples hold over the 10 fixed mismatch samples of each corner, and the table gives the worst sample. The logic rows come from `signoff sim signoff/eadc.toml logic --corner tt`. The detail is in doc/datasheet.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | conversion: code_errors of the convert series | 0 | 0 | 0 | 0 | convert |
-| lsb_mv after the gain trim | 4.75 to 5.25 | 4.99 | 5.03 | 4.81 | convert |
-| last_edge_ns at +80 mV | at most 900 | 843.9 | 832.3 | 897.2 | convert |
-| offset_trimmed_mv, worst of 10 | +/-2 | 0.340 | -0.328 | 0.299 | trim |
-| offset_held_mv, worst of 10 | +/-3 | 0.340 | -1.06 | 0.634 | trim |
-| offset_untrimmed_mv sigma of 10 (stretch) | at most 3 | 1.32 | 1.36 | 1.31 | trim |
+| lsb_mv after the gain trim | 4.75 to 5.25 | 5.00 | 4.90 | 4.83 | convert |
+| last_edge_ns at +80 mV | at most 900 | 843.3 | 852.3 | 896.8 | convert |
+| offset_trimmed_mv, worst of 10 | +/-2 | 0.273 | 0.299 | 0.310 | trim |
+| offset_held_mv, worst of 10 | +/-3 | 0.273 | 1.24 | 1.19 | trim |
+| offset_untrimmed_mv sigma of 10 (stretch) | at most 3 | 1.88 | | | trim |
 | conversion_every_code: code_errors | 0 | 0 | | | supply |
-| supply_current: idd_ua | at most 40 | 33.9 (14.1 held in reset) | | | supply |
+| supply_current: idd_ua | at most 40 | 33.7 (14.1 held in reset) | | | supply |
 | trim_conversions (project row) | at most 24 | 20 | 20 to 21 | 16 to 20 | trim |
 | comp_trim_step, mV, at -40 and 85 C (project row) | at most 0.4 | 0.34 | 0.36 | 0.361 | comp_otrim |
 | comp_trim_range_low and _high, mV, at -40 and 85 C (project rows) | beyond -6.5 and +6.5 | -8.08 / +7.83 | -7.73 / +7.44 | -8.44 / +8.21 | comp_otrim |
 | comp_trim_monotonic (project row) | 0 | 0 | 0 | 0 | comp_otrim |
 | comp_delay, ns (project row) | at most 60 | 49.6 | 47.8 | 50.4 | comp_delay |
 | comp_current, uA (project row) | at most 6 | 4.64 | 4.41 | 4.73 | comp_delay |
-| release_margin, ns (project row) | at least 2 | 4.50 | 7.62 | 3.37 | release |
+| release_margin, ns (project row) | at least 2 | 3.70 | 5.67 | 2.76 | release |
 | gain_code_margin, codes (project row) | at least 2.5 | 6.99 | 4.48 | 4.55 | ramps |
-| dnl, missing_codes, model_agreement | | | | | not built (model) |
-| logic_bench, logic_reset, flow rows | | | | | not built (logic bench, flow) |
+| logic_bench: failures | 0 | 0 | | | logic |
+| logic_reset: unknown_outputs | 0 | 0 | | | logic |
+| dnl, missing_codes, model_agreement | | | | | not built (model runner) |
+| flow rows | | | | | not built (flow) |
 
-CPU-minutes of that CI run, each bench summed over its runs (`python3 -m eadc.ci_cost`, printed by .ci/run):
+The trim bench also converts +80 mV once per sample with the codes held. At ff_hot one of the 10 samples gave a last edge of 904.7 ns, past the 900 ns of the last_edge row (which the convert bench judges on the nominal circuit). The cause is the comparator's load on the ramp near ground at ff_hot (doc/design_notes.md, Open).
 
-| Bench | Runs | Minutes |
+CPU-minutes of that CI run, each bench summed over its runs (`python3 -m eadc.ci_cost`, printed by .ci/run). A command bench's figure is the CPU time it prints itself. A deck's figure is its wall time, which reads high when the machine is oversubscribed.
+
+| Bench | Runs | CPU-minutes |
 |---|---|---|
-| trim | 30 | 259.2 |
-| supply | 1 (five processes) | 124.5 CPU-minutes printed by the bench itself (41.8 of wall time) |
-| convert | 3 | 40.5 |
-| comp_otrim | 6 | 14.3 |
-| planted fault on comp_trim_monotonic | 6 | 14.4 |
-| release, comp_delay, ramps | 9 | 3.6 |
-| ramps.toml (DRC, LVS, ramp_mismatch, its fault) | 12 | 0.5 |
-| whole of .ci/run, CPU time from bash `times` | | 372 |
+| supply | 1 (six processes) | 73.2 |
+| trim | 30 | 54.4 |
+| comp_otrim | 6 | 15.8 |
+| planted fault on comp_trim_monotonic | 6 | 13.1 |
+| convert | 3 | 8.4 |
+| release, comp_delay, ramps | 9 | 3.4 |
+| ramps.toml (DRC, LVS, ramp_mismatch, its fault) | 14 | 0.4 |
+| all benches | | 168.7 |
+| whole of .ci/run, CPU time from bash `times` | | 166 |
 
-The per-bench figures sum each run's wall time, so they read high where the machine was oversubscribed: the supply bench's five processes ran beside signoff's own eight. The whole run took 372 CPU-minutes against the target of about 200, which on a 2-core machine would be about 190 minutes, past CI's 120-minute limit. That is not met yet. The trim bench dominates: about 13 CPU-seconds a conversion on the drawn core, of which about half goes to the 44 inverter transitions of the release delay.
+The logic bench and its planted fault add about 3 CPU-seconds each. CI is held to about 200 CPU-minutes, so that it fits the 120-minute limit on a 2-core machine. This run would take about 85 minutes there.
 
 ## Getting started
 

@@ -122,4 +122,4 @@ and stays between 4.0 and 5.4 ns there, with at least 3.08 ns of margin.
 
 ## Open
 
-- **The comparator loads the ramp heavily near ground at ff_hot.** Below about 0.15 V of ramp the ramp side's lvt cascode has no room above the NMOS diode, so the tail current moves to the VIN side and the ramp-side pair device sits in triode with its channel charge on the ramp. Between 0.05 and 0.25 V of ramp the comparator takes 185 fF at ff_hot against 66 fF at tt (comp_delay), and the trim at 27 C does not see the hot part of it. The held LSB at ff_hot is 4.81 mV and the last edge at +80 mV is 897 ns (convert at ff_hot), both inside their limits but with little room. A cascode bias that keeps the ramp side conducting down to 0 V would remove it.
+- **The comparator loads the ramp heavily near ground at ff_hot.** Below about 0.15 V of ramp the ramp side's lvt cascode has no room above the NMOS diode, so the tail current moves to the VIN side and the ramp-side pair device sits in triode with its channel charge on the ramp. Between 0.05 and 0.25 V of ramp the comparator takes 185 fF at ff_hot against 66 fF at tt (comp_delay), and the trim at 27 C does not see the hot part of it. The held LSB at ff_hot is 4.83 mV and the last edge at +80 mV is 896.8 ns (convert at ff_hot, CI run at f956399), both inside their limits but with little room. Over the trim bench's 10 samples at ff_hot the +80 mV edge lies between 891.3 and 904.7 ns, so one sample is past 900 ns. A cascode bias that keeps the ramp side conducting down to 0 V would remove it.
