@@ -77,20 +77,23 @@ module eadc_model #(
     if (count != 9) $fatal(1, "eadc_model: %0s holds %0d of the 9 parameters", PARAMETERS, count);
   end
 
+  // Ramp level at which a comparator trips
+  function automatic real threshold_v(input int side, input real vin);
+    return vin + offset_v[side] + (side == PLUS ? otrim_offset_v[$signed(otrim) + 32] : 0.0);
+  endfunction
+
   // Comparator edge after the ramp release, ns
   function automatic real edge_ns(input int side, input real vin);
     real threshold;
-    real slope;
     real crossing;
-    threshold = vin + offset_v[side] + (side == PLUS ? otrim_offset_v[$signed(otrim) + 32] : 0.0);
-    slope = slope_v_per_ns[side][gtrim];
-    crossing = threshold <= pedestal_v[side] ? 0.0 : (threshold - pedestal_v[side]) / slope;
+    threshold = threshold_v(side, vin);
+    crossing = threshold <= pedestal_v[side] ? 0.0 : (threshold - pedestal_v[side]) / slope_v_per_ns[side][gtrim];
     return crossing + delay_ns[side] + delay_ns_per_v[side] * (vin - VREF);
   endfunction
 
   // An input above the ramp's top is never crossed
   function automatic bit crossed(input int side, input real vin);
-    return vin + offset_v[side] + (side == PLUS ? otrim_offset_v[$signed(otrim) + 32] : 0.0) < ramp_top_v;
+    return threshold_v(side, vin) < ramp_top_v;
   endfunction
 
   // Release delay, and the reset that asserts at once
