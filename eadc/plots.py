@@ -1,4 +1,5 @@
-"""Datasheet plots from the words that the convert bench logs: python3 -m eadc.plots OUT.png CORNER=LOG ..."""
+"""Datasheet plots from the words that the convert bench logs, over the model's transfer from the model
+bench's transfer.csv: python3 -m eadc.plots OUT.png [model=CSV] CORNER=LOG ..."""
 
 import re
 import sys
@@ -24,11 +25,33 @@ def transfer(log_text):
     return sorted(points)
 
 
+def model_transfer(csv_text):
+    """{phase: [(input mV, word)]} of the model bench's sweep, where 'None' is no word of the transfer."""
+    lines = csv_text.strip().splitlines()
+    if not lines or lines[0] != "input_mv,phase,word":
+        raise ValueError("no model transfer table")
+    phases = {}
+    for line in lines[1:]:
+        difference, phase, word = line.split(",")
+        if word != "None":
+            phases.setdefault(int(phase), []).append((float(difference), float(word)))
+    if not phases:
+        raise ValueError("the model transfer table is empty")
+    return phases
+
+
 def main():
     if len(sys.argv) < 3 or not all("=" in argument for argument in sys.argv[2:]):
-        raise SystemExit("usage: python3 -m eadc.plots OUT.png CORNER=LOG ...")
+        raise SystemExit("usage: python3 -m eadc.plots OUT.png [model=CSV] CORNER=LOG ...")
     out, runs = sys.argv[1], [argument.split("=", 1) for argument in sys.argv[2:]]
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    model_runs = [path for name, path in runs if name == "model"]
+    runs = [(name, path) for name, path in runs if name != "model"]
+    for path in model_runs:
+        phases = model_transfer(open(path).read())
+        for phase, points in sorted(phases.items())[:1]:
+            axes.step([p[0] for p in points], [p[1] for p in points], "-", color="tab:gray", linewidth=0.8,
+                      where="post", label=f"model, FC phase {phase}")
     for corner, log in runs:
         points = transfer(open(log).read())
         axes.plot([p[0] for p in points], [p[1] for p in points], "o", markersize=4, label=corner)
@@ -37,7 +60,8 @@ def main():
               where="post", label="ideal")
     axes.set_xlabel("VINP - VINM (mV)")
     axes.set_ylabel("word (+k is k + 0.5)")
-    axes.set_title("Trimmed transfer at code centres, extracted ramp core")
+    axes.set_title("Transfer: model and extracted ramp core" if model_runs else
+                   "Trimmed transfer at code centres, extracted ramp core")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -102,6 +102,18 @@ def level_includes(netlist, levels):
     return "\n".join(f'.include "{ROOT}/spice/{level}.sp"' for level in levels if level not in defined)
 
 
+def input_sources():
+    """VINP and VINM at VREF through the source impedance, as vvinp and vvinm."""
+    return f"""* inputs through the source impedance
+vvinp vinp_source 0 dc {pins.VREF}
+xrinp vinp_source vinp 0 sky130_fd_pr__res_high_po {SOURCE_RESISTOR}
+cinp vinp 0 1p
+vvinm vinm_source 0 dc {pins.VREF}
+xrinm vinm_source vinm 0 sky130_fd_pr__res_high_po {SOURCE_RESISTOR}
+cinm vinm 0 1p
+"""
+
+
 def sources(edge_count, driver_supply="VDD", held_in_reset=False, fref_drivers=True):
     """Supply, IREF, inputs through their source impedance, trim pins, FREF and RST_N, shared by every deck.
     FREF has a regular plan and one with a short FS high half, and fselect picks one per transient. Without
@@ -118,14 +130,7 @@ def sources(edge_count, driver_supply="VDD", held_in_reset=False, fref_drivers=T
 iref IREF 0 dc 1u
 riref IREF 0 10g
 
-* inputs through the source impedance
-vvinp vinp_source 0 dc {pins.VREF}
-xrinp vinp_source vinp 0 sky130_fd_pr__res_high_po {SOURCE_RESISTOR}
-cinp vinp 0 1p
-vvinm vinm_source 0 dc {pins.VREF}
-xrinm vinm_source vinm 0 sky130_fd_pr__res_high_po {SOURCE_RESISTOR}
-cinm vinm 0 1p
-
+{input_sources()}
 * trim pins
 {trims}
 

@@ -27,9 +27,12 @@ RTL_YOSYS_SCRIPT = read_liberty -lib $(HD_LIB); \
 	tee -o $(RTL_BUILD)/eadc_ctrl.stat stat -liberty $(HD_LIB); \
 	write_verilog -noattr -noexpr $@
 
+RTL_MODEL_SOURCES := rtl/eadc_model_cosim.sv rtl/eadc_model.sv $(RTL_SOURCES)
+NGSPICE_COSIM_INCLUDE ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/src /usr/share/ngspice/scripts/src))
+
 .PHONY: rtl rtl-test
 
-rtl: $(RTL_BUILD)/eadc_ctrl.v $(RTL_BUILD)/eadc_ctrl.sp $(RTL_BUILD)/eadc_ctrl_cosim.so
+rtl: $(RTL_BUILD)/eadc_ctrl.v $(RTL_BUILD)/eadc_ctrl.sp $(RTL_BUILD)/eadc_ctrl_cosim.so $(RTL_BUILD)/eadc_model_cosim.so
 
 # Yosys talks to abc through its prompt, which hangs with TERM unset or dumb once the path of
 # the temporary folder passes about 35 characters. The folder is therefore a short one of the
@@ -54,6 +57,18 @@ $(RTL_BUILD)/eadc_ctrl_cosim.so: $(RTL_COSIM_SOURCES) mk/rtl.mk
 	  eadc_ctrl_cosim.v eadc_clock_gate.v eadc_ctrl.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $(RTL_BUILD)/cosim/eadc_ctrl_cosim.so || { cat $(RTL_BUILD)/cosim/vlnggen.log; echo "vlnggen built no library" >&2; exit 1; }
 	cp $(RTL_BUILD)/cosim/eadc_ctrl_cosim.so $@
+
+# The core model with eadc_ctrl, for d_cosim. Its delays need Verilator's --timing, which ngspice's
+# own shim cannot run, so the library is built with the project's shim. ZERODLY marks delays known
+# only at run time, which the model's edges are.
+$(RTL_BUILD)/eadc_model_cosim.so: $(RTL_MODEL_SOURCES) rtl/cosim/eadc_model_shim.cpp mk/rtl.mk
+	@test -f "$(NGSPICE_COSIM_INCLUDE)/ngspice/cosim.h" || { echo "ngspice's cosim.h was not found; set NGSPICE_COSIM_INCLUDE" >&2; exit 1; }
+	rm -rf $(RTL_BUILD)/model $@
+	verilator --cc --build --exe --timing --timescale 1ns/1fs --x-initial-edge -Wno-ZERODLY \
+	  --top-module eadc_model_cosim --Mdir $(RTL_BUILD)/model -CFLAGS "-fPIC -O2 -I$(NGSPICE_COSIM_INCLUDE)" \
+	  -LDFLAGS -shared -o eadc_model_cosim.so rtl/cosim/eadc_model_shim.cpp $(RTL_MODEL_SOURCES) \
+	  > $(RTL_BUILD)/model.log 2>&1 || { cat $(RTL_BUILD)/model.log; exit 1; }
+	cp $(RTL_BUILD)/model/eadc_model_cosim.so $@
 
 $(RTL_BUILD)/eadc_ctrl_tb.vvp: tb/eadc_ctrl_tb.sv rtl/eadc_model.sv $(RTL_SOURCES)
 	@mkdir -p $(RTL_BUILD)

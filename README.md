@@ -85,19 +85,7 @@ While designing, `make` builds the logic, the sizing tables, the layout and its 
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V, one domain |
-| VINP, VINM | input | divided buck output and 0.3 V reference |
-| IREF | input | 1 uA drawn out of the pin; the pin sits between 0.18 V (ss, -40 C) and 0.70 V (ff, 85 C) |
-| FREF | input | 1 MHz; FS = FREF / 2 |
-| FC | input | 200 MHz counter clock, asynchronous to FREF |
-| RST_N | input | asynchronous reset, released in step with FREF |
-| OTRIM[5:0] | input | offset trim, two's complement, -32 to +31 |
-| GTRIM[3:0] | input | gain trim, ramp current 0.80 + 0.03 GTRIM uA |
-| MAG[3:0] | output | magnitude, saturating at 15 |
-| SIGN[1:0] | output | 01 VINP above VINM, 10 below, 11 equal, 00 over-speed |
-| DV | output | rises at the FS rising edge, falls at the next FREF falling edge |
+The pins, their operating conditions and the conversion's timing are in doc/datasheet.md.
 
 ## Layout of the project
 
@@ -105,9 +93,10 @@ While designing, `make` builds the logic, the sizing tables, the layout and its 
 |---|---|
 | spice/ | one block a file: eadc_mirror, eadc_tgate, eadc_comp, eadc_pulse, eadc_ramps (the drawn core), eadc_core, eadc_top |
 | layout/ | the gdstk script that draws eadc_ramps, its picture, and the merge of parallel fingers in its extracted netlist |
-| rtl/, tb/, mk/ | eadc_ctrl, its d_cosim wrapper, the Icarus testbench and their build rules |
+| rtl/, tb/, mk/ | eadc_ctrl, the real-number core model, their d_cosim wrappers and the model's d_cosim shim, the Icarus testbench and their build rules |
+| flow/ | eadc_ctrl's configuration, constraints and scripts for the stock OpenROAD flow |
 | benches/ | block decks for signoff sim |
-| eadc/ | sizing scripts, the ngspice session driver, measurements, the production trim and the trim, convert and supply benches |
+| eadc/ | sizing scripts, the ngspice session driver, measurements, the production trim, the model's runner and the trim, convert, supply, model, agree, logic and flow benches |
 | signoff/ | eadc.toml (the macro), ramps.toml (the drawn core alone), the locked eadc.limits.toml, the pending list, and blocks/ for block decks run by hand |
 | tests/ | pytest; cases/ holds inputs written here |
 | doc/ | datasheet, design review table, design notes |

@@ -14,6 +14,41 @@ When FS rises, ramp_rst falls on the same FREF edge and reaches the core through
 | 01 or 10 | one edge only and the count at 31 (input beyond the window) | 15 |
 | 00 | over-speed: one edge with the count below 31, or no edge | 0 |
 
+## Pins and operating conditions
+
+| Pin | Direction | Function | Conditions |
+|---|---|---|---|
+| VDD, VSS | supply | one domain for the core and the logic | 1.62 to 1.98 V, -40 to 85 C |
+| VINP | input | divided buck output | converted within +/-75 mV of VINM, saturating beyond; 0 to 0.55 V without harm. The figures assume a source of 20 kohm with 1 pF at the pin. |
+| VINM | input | 0.3 V reference | as VINP |
+| IREF | input | ramp and comparator bias | 1 uA drawn out of the pin by a high-impedance source (10 Gohm in the benches). The pin sits between 0.18 V (ss, -40 C) and 0.70 V (ff, 85 C), and the source must hold 1 uA over that span (mirror_gain deck). |
+| FREF | input | conversion clock, FS = FREF / 2 | 1 MHz, 50 % duty, from a kit inverter |
+| FC | input | counter clock | 200 MHz, 50 % duty, asynchronous to FREF, running at least through each FS high half |
+| RST_N | input | reset, low active | asserted asynchronously, released in step with FREF |
+| OTRIM[5:0] | input | offset trim, two's complement, -32 to +31 | static after trim |
+| GTRIM[3:0] | input | gain trim, ramp current 0.80 + 0.03 GTRIM uA at IREF = 1 uA | static after trim |
+| SIGN[1:0] | output | sign word, see above | registered on FREF falling in the FS low half |
+| MAG[3:0] | output | magnitude, saturating at 15 | as SIGN |
+| DV | output | word valid | as in the timing table |
+
+## Timing
+
+Times are from the FREF rising edge that raises FS (t = 0). One conversion takes one FS period of 2 us.
+
+| Event | Time | Note |
+|---|---|---|
+| ramp_rst falls, the sign detector's clear ends | 0 | both on the same FREF edge |
+| Ramps start at the core | 3.4 / 4.6 / 7.3 ns (ff_hot / tt / ss_cold) | release delay, at least 2.76 ns after the clear ends (release deck) |
+| Comparator edge for an input at 0.3 V | about 660 ns | crossing near 600 ns plus the comparator's delay |
+| Last comparator edge, +80 mV | at most 900 ns | 843 to 897 ns over corners (convert bench) |
+| FS falls: ramps reset at once, FC gated off, count frozen | 1 us | |
+| SIGN and MAG registered | 1.5 us | FREF falling edge |
+| DV rises, for the conversion just registered | 2 us | the next FS rising edge |
+| DV falls | 2.5 us | next FREF falling edge |
+| SIGN and MAG change | 3.5 us | hold for the next conversion |
+
+The word is therefore stable from 1.5 us to 3.5 us, and DV marks the middle of that span. An FS high half cut short gives either the right word or the over-speed word (SIGN 00), as the convert bench's short-FS case checks.
+
 ## Trim
 
 The trim codes are set by the production procedure at 27 C and 1.8 V and then held. OTRIM is found by a binary search on the sign word at zero input that takes the equal word (SIGN 11) as its target and settles in the middle of the codes that give it. GTRIM starts from a guide: four conversions at 57.5 mV give the mean magnitude, from which the code for 0.5 V/us is estimated. Codes around the guide are then weighed by the fraction of four conversions at +75 mV (four FC phases) that read +15, and the code nearer one half is kept, a tie going to the code nearer the guide. The offset search then starts again from its first result and checks its neighbours, because the gain code moves the offset. A code that ends at either end of its range fails the trim. The procedure takes at most 24 conversions (20 in every sample of the CI run).

@@ -74,6 +74,16 @@ The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch sa
 
 - **CI took 372 CPU-minutes against about 200.** Besides the release delay above, every transient of the core benches threw two conversions away after reset: the lead-in ran to 5.2 us and the first conversion measured began at 7.25 us. The first whole conversion after reset (at 3.25 us) differs from the third by 3.4 ps of time difference at tt (0.002 mV), so it is now measured, and a trim code or input changed while a conversion is under way lets that conversion pass unread, as a tester would. FREF reaches the d_cosim logic straight from its source, because the two kit inverters that drove it cost about 40 time points an edge and only the supply bench's kit-cell logic sees an edge's shape. The trim bench went from about 256 to 80 CPU-seconds a sample at tt.
 
+## Core model
+
+- **ngspice's Verilator shim crashed with the model's delays.** The model's edges are delays known only at run time, so it needs Verilator's `--timing`, and ngspice's shim frees its VerilatedContext when its setup returns. The timing step then reads the freed context, and ngspice aborted with a double free at its first step. rtl/cosim/eadc_model_shim.cpp keeps the context with the model, evaluates the initial blocks at time 0 (without it Verilator stopped on a process due before its first time slot), and is built by mk/rtl.mk without vlnggen.
+- **The model missed every FREF edge after the first microsecond.** ngspice took analog steps of several hundred ns across the FC edges, and d_cosim silently drops an input that arrives when its queue is full (the FREF edge at 1.25 us never reached the logic). The model deck gives d_cosim a queue of 4096 events.
+- **Two FS periods in 14,000 conversions were 3 us long.** An output that d_cosim finds more than its delay (0.1 ns) in the past makes it shorten ngspice's step and drop the inputs it still held, and the model's pulse edges fall between ngspice's time points. With the pulses unreported (the shim's `word` argument) every output changes on a FREF edge and no edge was lost. A delay of 200 ns, longer than any step, lost instead the first of two pulse edges that came within about 50 ns of each other. So the sweeps of words run without the pulses, with steps up to 100 ns, and runs that need the pulse edges (agree, the trim on the model) hold the step to the 0.1 ns delay. A run that lost an edge stops, because every FS period is checked.
+- **The first ramp release was read at t = 0.** The VCD's initial value of ramp_rst (0) counted as a falling edge, so the plan was aligned to time 0 and the first conversion was labelled with the inputs of the one before. Only 1 to 0 changes count now. The same fix moved the input changes from a FREF falling edge to 250 ns before the release, and the stimulus refuses a change on a FREF edge.
+- **DNL of 0.85 LSB and two missing codes at ff_hot** were the sweep's, not the converter's. The model bench takes the gain code whose slope is nearest 0.5 V/us, and at ff_hot the comparators' delay falls by 124 ns per volt of input, which makes the LSB 3 % larger than the slope alone gives. The sweep to +/-77.5 mV then cut code 14 short and never reached 15. It now runs to +/-90 mV.
+- **The delay's change with input came out with the wrong sign** when each level run's own ramp line was used. The comparator loads its ramp more as the ramp nears its input, so the slope measured between 0.1 and 0.2 V is 0.489 V/us with the input at 0.225 V and 0.510 V/us at 0.375 V (tt, GTRIM 7). The model has one line per gain code, so the delay is now taken from the line of the run at VREF, and it takes up that change (-46 ns/V at tt).
+- **The comparator's trip at OTRIM +31 was not found at ff, -40 C and 1.62 V**, because the fine sweep started 0.8 mV below the coarse crossing and ended 0.2 mV above it. It now spans 1 mV each way.
+
 ## Supply bench
 
 The supply bench runs the whole macro with the logic as C-extracted kit cells. Almost all of its time goes to FC: with FC running a 100 ns stretch takes about 880 time points, against 5 with FC stopped. At signoff's options and with FC free-running it would cost several hundred CPU-minutes, so it uses three levers, each kept only with a recorded comparison. reltol is 1e-3. FC is a DC level in the low halves, where the FC gate is shut, and in the first 400 ns of each high half, before any pulse edge of the bench's codes can open the window (the first comes about 530 ns after FS rises, and the bench stops if a window opens less than 50 ns after FC starts). The charge that FC draws in those stretches is measured once (a low half held in reset, and the first 400 ns of a high half with FC running against stopped) and added to every conversion. `signoff sim signoff/eadc.toml supply_check --corner tt` converts +2.5 and -7.5 mV three ways:
