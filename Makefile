@@ -14,7 +14,7 @@ $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 endif
 
-all: rtl sizing layout extracted
+all: rtl routed sizing layout extracted
 
 include mk/rtl.mk
 include mk/layout.mk

@@ -121,10 +121,16 @@ pending list.
    * - R13
      - Synchroniser at ss_cold. A dfrtp_1 resolves with tau near 0.3 ns, so two stages at 200 MHz give an
        MTBF of hours.
-     - minor
-     - Three synchroniser flops. The latency is the same on both window edges.
-     - A resolution-time deck of the flop at ss_cold is not built yet.
-       Not built (pending). The logic's first stage is a falling-edge flop, so resolution time is 2 FC periods.
+     - serious
+     - Three synchroniser flops. The latency is the same on both window edges. Open: the measured latches
+       are ten times slower than the plan assumed (below), so more stages buy little, and a faster latch
+       is needed.
+     - benches/sync_resolution.sp on C-extracted kit cells: the regeneration time constant of each latch
+       from a start at its balance point, and the window of window_sync[0] at window_sync[1]'s sample.
+       Run: `signoff sim signoff/eadc.toml sync_resolution --corner ss_cold,tt`. At ss_cold tau is
+       2.63 ns in the master latch, 3.56 ns in the slave and 2.26 ns in the window gate's latch, against a
+       5 ns FC period, and the closing edge's MTBF is 7.0e3 s (1.9 hours). At tt tau is 77, 84 and 62 ps
+       and the MTBF is beyond 1e40 s. Open (doc/design_notes.md).
    * - R14
      - Trim step over temperature. With the pair in weak inversion and every current a copy of IREF, the
        step scales with absolute temperature, so a large trim drifts past the held budget.

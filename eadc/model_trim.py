@@ -20,6 +20,9 @@ def main():
         print(f"# the production trim failed: {failure}")
         print(f"trim_failed = 1\ncpu_s = {process_cpu_s():.6g}")
         return
+    for code, weight in sorted(codes.weights.items()):
+        print(f"# GTRIM {code}: code-15 fraction {weight.fraction:g}")
+    print(f"# guide {codes.guide:.2f}, OTRIM {codes.otrim}, GTRIM {codes.gtrim}, {codes.conversions} conversions")
     trimmed = trim.offset_mv(converter)
     figures = {"trim_failed": 0, "offset_trimmed_mv": trimmed, "otrim": codes.otrim, "gtrim": codes.gtrim,
                "gtrim_nearest_slope": nominal, "trim_conversions": codes.conversions}

@@ -6,6 +6,8 @@ import statistics
 import sys
 from pathlib import Path
 
+# The production trim's budget of conversions
+TRIM_CONVERSIONS = 24
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 COLUMNS = [("offset_untrimmed_mv", "untrimmed offset, mV", "{:+.2f}"),
            ("offset_trimmed_mv", "trimmed offset, mV", "{:+.3f}"),
@@ -32,7 +34,11 @@ def read_sample(folder):
     if failure:
         return figures, f"trim failed: {failure[1]}"
     missing = [name for name, _, _ in COLUMNS if name not in figures]
-    return figures, f"no {', '.join(missing)}" if missing else ""
+    if missing:
+        return figures, f"no {', '.join(missing)}"
+    if figures["trim_conversions"] > TRIM_CONVERSIONS:
+        return figures, f"trim took more than {TRIM_CONVERSIONS} conversions"
+    return figures, ""
 
 
 def report(folders, command):

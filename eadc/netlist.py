@@ -338,7 +338,7 @@ class Nets:
 
 # Conversion
 
-def convert(netlist_path, spice_path, liberty_path, top=None):
+def read_module(netlist_path, top=None):
     modules = Parser(tokenize(Path(netlist_path).read_text())).modules()
     if not modules:
         raise NetlistError(f"no module in {netlist_path}")
@@ -346,22 +346,15 @@ def convert(netlist_path, spice_path, liberty_path, top=None):
         matches = [module for module in modules if module.name == top]
         if not matches:
             raise NetlistError(f"module {top} not found in {netlist_path}")
-        module = matches[0]
-    elif len(modules) == 1:
-        module = modules[0]
-    else:
-        raise NetlistError("several modules in the netlist: flatten it or name the top")
+        return matches[0]
+    if len(modules) == 1:
+        return modules[0]
+    raise NetlistError("several modules in the netlist: flatten it or name the top")
 
-    kit_ports = read_spice_ports(spice_path)
-    directions = read_liberty_directions(liberty_path) if liberty_path else {}
-    nets = Nets(module)
 
-    ports = ["VDD", "VSS"]
-    for port in module.port_order:
-        ports.extend(nets.node(bit) for bit in module.bits(port))
-
-    lines = [f"* {module.name} in sky130_fd_sc_hd cells, converted from {Path(netlist_path).name}",
-             f".subckt {module.name} {' '.join(ports)}"]
+def instance_lines(module, nets, kit_ports, directions, spice_path):
+    """One SPICE line per instance, supply pins on VDD and VSS, and the kit cells used."""
+    lines = []
     cells = set()
     instance_names = set()
     for cell, name, pins in module.instances:
@@ -391,6 +384,23 @@ def convert(netlist_path, spice_path, liberty_path, top=None):
         instance_names.add(instance.lower())
         lines.append(f"{instance} {' '.join(nodes)} {cell}")
         cells.add(cell)
+    return lines, cells
+
+
+def convert(netlist_path, spice_path, liberty_path, top=None):
+    module = read_module(netlist_path, top)
+    kit_ports = read_spice_ports(spice_path)
+    directions = read_liberty_directions(liberty_path) if liberty_path else {}
+    nets = Nets(module)
+
+    ports = ["VDD", "VSS"]
+    for port in module.port_order:
+        ports.extend(nets.node(bit) for bit in module.bits(port))
+
+    lines = [f"* {module.name} in sky130_fd_sc_hd cells, converted from {Path(netlist_path).name}",
+             f".subckt {module.name} {' '.join(ports)}"]
+    instances, cells = instance_lines(module, nets, kit_ports, directions, spice_path)
+    lines += instances
     lines.append(f".ends {module.name}")
     return lines, sorted(cells)
 

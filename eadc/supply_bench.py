@@ -1,5 +1,5 @@
-"""Supply bench: the whole macro on transistors, logic as C-extracted kit cells, one conversion per
-magnitude code with signs alternating, split over several ngspice processes.
+"""Supply bench: the whole macro on transistors, the routed logic as C-extracted kit cells with its wire
+capacitance, one conversion per magnitude code with signs alternating, split over several ngspice processes.
 
 FC runs only from 400 ns after FS rises to the end of the high half, and is a DC level the rest of the time,
 where nothing that FC reaches depends on the code: in the low half the FC gate is shut, and early in the high
@@ -20,7 +20,7 @@ from .tester import (FREF_HALF_S, RELEASE_S, ROOT, WORD_NODES, ConversionBench, 
 
 PARTS = 4
 CODES_PER_PART = 4
-LOGIC_NETLIST = ROOT / "build/rtl/eadc_ctrl.sp"
+LOGIC_NETLIST = ROOT / "build/rtl/eadc_ctrl_routed.sp"
 LEVELS = ["eadc_ramps", "eadc_core", "eadc_top"]
 # Nominal codes: the schematic at tt needs no offset trim, and GTRIM 7 sits nearest 0.5 V/us.
 OTRIM, GTRIM = 0, 7
@@ -229,6 +229,8 @@ def supply_check():
 
 def main():
     environment = Environment.from_signoff()
+    if not LOGIC_NETLIST.exists():
+        raise SystemExit(f"{LOGIC_NETLIST.relative_to(ROOT)} is missing: make routed builds it")
     if len(sys.argv) == 3 and sys.argv[1] == "part":
         part = sys.argv[2]
         if part == "fc":

@@ -50,3 +50,10 @@ def test_no_samples_fail(tmp_path):
         model_trim_report.report([], "make model-trim")
     with pytest.raises(ValueError):
         model_trim_report.sample_number(tmp_path / "garbled")
+
+
+def test_a_trim_over_its_budget_is_noted(tmp_path):
+    _, note = model_trim_report.read_sample(sample(tmp_path, 1, GOOD.replace("trim_conversions = 20", "trim_conversions = 28")))
+    assert note == "trim took more than 24 conversions"
+    _, note = model_trim_report.read_sample(sample(tmp_path, 2, GOOD.replace("trim_conversions = 20", "trim_conversions = 24")))
+    assert note == ""

@@ -96,6 +96,7 @@ The supply bench runs the whole macro with the logic as C-extracted kit cells. A
 
 The bench's current is 0.45 % below the free-running FC and 0.62 % below signoff's options, with the same words, so the levers stay. FC adds 3.0 pC in a low half and 12.1 pC in the first 400 ns of a high half, where the open clock gate and the synchroniser draw about 30 uA. The CPU seconds were taken with the machine shared by other runs. Before the high-half lever the bench matched the free-running FC to 0.12 % and signoff's options to 0.86 %.
 
+- **The supply bench moved to the routed logic.** `make routed` runs the stock flow (flow/config.mk) and turns its 6_final.v into SPICE with each routed net's SPEF total as one capacitor to VSS (201 fF in all), with fill and tap cells left out and any antenna diode taken from the SPEF, since 6_final.v drops them. The flow adds the FREF clock tree (three clkbuf_4), nine port buffers on RST_N and the outputs, one buf_4 and seven tie cells, and no hold buffer. With it the current rose 3.7 % (34.95 against 33.7 uA at tt, 14.43 against 14.1 uA held in reset) and the bench's cost 30 %, from 73.2 to 95.5 CPU-minutes, which follows the element count (1254 against 1110 transistors): both netlists run side by side over the first conversion took 698 and 536 s with 6144 and 5777 time points. The port buffer on RAMP_RST delays the ramps' release by a gate more than the release deck models, which only adds to its margin.
 - **Two wrong codes of the first cut** (+22.5 mV read 6, -27.5 mV read 7) are gone. The cause named in the review was bypass=1, which moved a comparator's delay by 15 ns. The bench now runs without bypass, and `signoff sim signoff/eadc.toml supply --corner tt` reads all 16 codes right (33.7 uA, 14.1 uA held in reset).
 
 ## Corner crossings
@@ -133,3 +134,4 @@ and stays between 4.0 and 5.4 ns there, with at least 3.08 ns of margin.
 ## Open
 
 - **The comparator loads the ramp heavily near ground at ff_hot.** Below about 0.15 V of ramp the ramp side's lvt cascode has no room above the NMOS diode, so the tail current moves to the VIN side and the ramp-side pair device sits in triode with its channel charge on the ramp. Between 0.05 and 0.25 V of ramp the comparator takes 185 fF at ff_hot against 66 fF at tt (comp_delay), and the trim at 27 C does not see the hot part of it. The held LSB at ff_hot is 4.83 mV and the last edge at +80 mV is 896.8 ns (convert at ff_hot, CI run at f956399), both inside their limits but with little room. Over the trim bench's 10 samples at ff_hot the +80 mV edge lies between 891.3 and 904.7 ns, so one sample is past 900 ns. A cascode bias that keeps the ramp side conducting down to 0 V would remove it.
+- **The window synchroniser's MTBF at ss_cold is about two hours.** The kit flop's latches regenerate slowly at ss, -40 C and 1.62 V, where their hvt PMOS devices sit near threshold at the balance point (about 0.67 V). `signoff sim signoff/eadc.toml sync_resolution --corner ss_cold,tt` starts each latch of a C-extracted dfrtp_1 and of the window gate's dlclkp_1 at its balance point and fits the growth of a 0.1 uV imbalance: tau is 2.63 ns (master), 3.56 ns (slave) and 2.26 ns (gate latch) at ss_cold, each exponential over 2.3 to 2.4 decades, against 77, 84 and 62 ps at tt. The plan assumed 0.25 to 0.33 ns. window_sync[0] is still undecided at window_sync[1]'s sample for offsets within 2.5e-14 s of its balance point (bisected to 2.9e-15 s and carried on with the slave's tau), and a failure of the closing edge needs window_sync[1] undecided as well when the gate's latch closes, which gives 7.0e3 s at FC = 200 MHz and one window closing per 2 us. The simpler one-flop formula exp(t_r / tau) / (T0 fc fd) with the resolution time of both stages gives 0.6 s. With tau near the FC period a further dfrtp_1 stage gains a factor of about 3 in the one-flop formula and about 7e4 in the deck's chain estimate (some 16 years, not run), so the better fix is a faster latch: a synchroniser flop of our own with standard-threshold devices in the core, or a flop of another library of the kit. A failure can corrupt the count of one conversion.
