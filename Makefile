@@ -32,7 +32,7 @@ build/sizing/ramps.txt: eadc/size_ramps.py eadc/gmid.py
 	$(PYTHON) -m eadc.size_ramps > $@.part && mv $@.part $@
 	@cat $@
 
-test: rtl
+test: rtl routed
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -8,9 +8,9 @@ def configuration():
     return tomllib.loads((ROOT / "signoff/eadc.toml").read_text())
 
 
-def test_supply_bench_holds_every_synthesised_cell_extracted(rtl_build):
-    used = set((rtl_build / "eadc_ctrl.cells").read_text().split())
-    assert used, "the synthesised netlist lists no cells"
+def test_supply_bench_holds_every_routed_cell_extracted(rtl_build):
+    used = set((rtl_build / "eadc_ctrl_routed.cells").read_text().split())
+    assert used, "the routed netlist lists no cells"
     config = configuration()
     supply = next(bench for bench in config["bench"] if bench["name"] == "supply")
     extracted = {cell["name"] for cell in config.get("cell", []) if cell.get("parasitics") == "c"}
