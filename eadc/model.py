@@ -18,6 +18,9 @@ CODE_BITS = 16
 PHASES = 8
 FC_HZ = 200e6 * (1 + 1 / (400 * PHASES))
 GAIN_CODES = range(16)
+# The gain legs are binary-weighted units of one ramp current, so on the nominal device the slope is
+# linear in the code, and the model bench measures four codes and the nominal one.
+BENCH_GAIN_CODES = (0, 5, 10, 15)
 # Levels of the delay fit, and the ramp span below all of them that gives the slope
 LEVELS_V = (0.225, 0.3, 0.375)
 SLOPE_SPAN_V = (0.10, 0.20)
@@ -57,28 +60,21 @@ class Parameters:
 
 # Block simulations
 
-def blocks_deck(environment):
+def blocks_deck(environment, gain_codes):
     """Ramps loaded by their comparators and pulse formers, released through eadc_release as the logic
-    drives it, at every gain code with both inputs at VREF and at the gain code of 0.5 V/us with the
-    inputs apart."""
+    drives it, at the given gain codes with both inputs at VREF, then at the code nearest 0.5 V/us (linear
+    between the measured codes) with the inputs apart."""
     vdd = environment.vdd
     runs = []
-    for code in GAIN_CODES:
+    for code in gain_codes:
         runs += gain_run(code, vdd)
-    runs += ["let nominal = 0", "let best = 1e9", "let index = 0"]
-    # The level runs follow at the code nearest 0.5 V/us on both sides' mean slope
-    runs += [
-        "while index < 16",
-        "  let mean = (slopes_p[index] + slopes_m[index]) / 2",
-        "  if abs(mean - 0.0005) < best",
-        "    let best = abs(mean - 0.0005)",
-        "    let nominal = index",
-        "  end",
-        "  let index = index + 1",
-        "end",
-        "echo nominal_code = $&nominal",
-        *gain_bits("nominal", vdd),
-    ]
+    runs += ["let nominal = 0", "let best = 1e9"]
+    for code, ((low, high), weight) in enumerate(neighbours(gain_codes, GAIN_CODES)):
+        mean = (f"((slopes_p[{low}] + slopes_m[{low}]) * {1 - weight:.6g}"
+                f" + (slopes_p[{high}] + slopes_m[{high}]) * {weight:.6g}) / 2")
+        runs += [f"let mean = {mean}", "if abs(mean - 0.0005) < best", "  let best = abs(mean - 0.0005)",
+                 f"  let nominal = {code}", "end"]
+    runs += ["echo nominal_code = $&nominal", *gain_bits("nominal", vdd)]
     # The last run goes on past the FS high half, which gives the ramp top
     for name, (vinp, vinm), stop in (("low", (LEVELS_V[0], LEVELS_V[2]), EDGE_RUN_S), ("mid", (LEVELS_V[1],) * 2, EDGE_RUN_S),
                                      ("high", (LEVELS_V[2], LEVELS_V[0]), RAMP_TOP_RUN_S)):
@@ -118,6 +114,22 @@ let slopes_m = vector(16)
 .endc
 .end
 """
+
+
+def neighbours(measured, codes):
+    """For each code, the measured codes on either side and the weight of the upper one."""
+    measured = sorted(measured)
+    if measured[0] > min(codes) or measured[-1] < max(codes):
+        raise ValueError("the measured codes do not span the range")
+    pairs = []
+    for code in codes:
+        upper = next(index for index, point in enumerate(measured) if point >= code)
+        if measured[upper] == code:
+            pairs.append(((code, code), 0.0))
+            continue
+        low, high = measured[upper - 1], measured[upper]
+        pairs.append(((low, high), (code - low) / (high - low)))
+    return pairs
 
 
 def gain_bits(variable, vdd):
@@ -251,15 +263,15 @@ def figures(text, name):
     return found
 
 
-def characterize(environment, otrim_codes=(-32, 0, 31)):
+def characterize(environment, otrim_codes=(-32, 0, 31), gain_codes=BENCH_GAIN_CODES):
     """Block parameters at the environment's corner, and the gain code nearest 0.5 V/us. OTRIM offsets
     between the measured codes are linear, as the trim DAC is binary-weighted."""
     folder = environment.folder
     folder.mkdir(parents=True, exist_ok=True)
-    text = run_deck(folder, "model_blocks", blocks_deck(environment))
+    text = run_deck(folder, "model_blocks", blocks_deck(environment, gain_codes))
     text += run_deck(folder, "model_trips", trips_deck(environment, otrim_codes))
     try:
-        return parameters_from(text, otrim_codes)
+        return parameters_from(text, otrim_codes, gain_codes)
     except (ValueError, KeyError, AttributeError) as error:
         sys.exit(f"the block decks' output is incomplete ({error}), see {folder}/model_blocks.log and model_trips.log")
 
@@ -275,11 +287,15 @@ def run_deck(folder, name, text):
     return run.stdout
 
 
-def parameters_from(text, otrim_codes):
+def parameters_from(text, otrim_codes, gain_codes=GAIN_CODES):
     found = figures(text, "nominal_code")
     number = {name: float(value) for name, value in found.items()}
     nominal = int(number["nominal_code"])
-    slopes = {side: [number[f"slope_{side}_code{code}"] for code in GAIN_CODES] for side in "pm"}
+    slopes = {}
+    for side in "pm":
+        measured = {code: number[f"slope_{side}_code{code}"] for code in gain_codes}
+        measured[nominal] = number[f"slope_{side}_mid"]
+        slopes[side] = interpolate(measured, GAIN_CODES)
     delays = {}
     for side in "pm":
         # Delay after the ramp line of the run at VREF reaches the input, at the three levels of the
@@ -327,18 +343,7 @@ def line_fit(points, at):
 
 def interpolate(known, codes):
     """Linear between neighbouring measured codes."""
-    measured = sorted(known)
-    if measured[0] > min(codes) or measured[-1] < max(codes):
-        raise ValueError("the measured codes do not span the range")
-    table = []
-    for code in codes:
-        upper = next(index for index, point in enumerate(measured) if point >= code)
-        if measured[upper] == code:
-            table.append(known[code])
-            continue
-        left, right = measured[upper - 1], measured[upper]
-        table.append(known[left] + (known[right] - known[left]) * (code - left) / (right - left))
-    return table
+    return [known[low] + (known[high] - known[low]) * weight for (low, high), weight in neighbours(known, codes)]
 
 
 # Conversions through the model

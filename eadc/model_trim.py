@@ -9,7 +9,7 @@ from .tester import Environment, process_cpu_s
 
 def main():
     environment = Environment.from_signoff()
-    nominal, parameters = model.characterize(environment, range(OTRIM_RANGE[0], OTRIM_RANGE[1] + 1))
+    nominal, parameters = model.characterize(environment, range(OTRIM_RANGE[0], OTRIM_RANGE[1] + 1), model.GAIN_CODES)
     converter = model.Converter(environment.folder / "trim", parameters)
     untrimmed = trim.offset_mv(converter)
     print(f"offset_untrimmed_mv = {untrimmed:.6g}", flush=True)

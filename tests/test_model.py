@@ -208,3 +208,14 @@ def test_only_a_one_to_zero_change_is_a_fall():
     # the dump's starting value of 0 is no ramp release
     assert model.falls([(0.0, "0"), (1e-8, "1"), (3e-6, "0"), (4e-6, "1"), (5e-6, "0")]) == [3e-6, 5e-6]
     assert model.falls([(0.0, "0")]) == []
+
+
+def test_slopes_between_measured_gain_codes_are_linear():
+    text = (CASES / "blocks_tt.txt").read_text()
+    _, every = model.parameters_from(text, (-32, 0, 31))
+    _, four = model.parameters_from(text, (-32, 0, 31), model.BENCH_GAIN_CODES)
+    for code in range(16):
+        assert four.slope_v_per_ns_plus[code] == pytest.approx(every.slope_v_per_ns_plus[code], rel=0.01)
+    assert four.slope_v_per_ns_minus[12] != every.slope_v_per_ns_minus[12]
+    assert four.slope_v_per_ns_minus[7] == every.slope_v_per_ns_minus[7]
+    assert model.neighbours((0, 5, 10, 15), [0, 3, 15]) == [((0, 0), 0.0), ((0, 5), 0.6), ((15, 15), 0.0)]
