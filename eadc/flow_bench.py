@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import signal
 import subprocess
 import sys
@@ -13,6 +12,7 @@ from pathlib import Path
 from .tester import ROOT, process_cpu_s
 
 CONFIG = ROOT / "flow" / "config.mk"
+FLOW_BUILD = ROOT / "build" / "flow"
 SDC = ROOT / "flow" / "eadc_ctrl.sdc"
 CORNERS = ("slow", "fast")
 FLOW_TIMEOUT_S = 25 * 60
@@ -135,9 +135,10 @@ def main():
         flow_home = os.environ["FLOW_HOME"]
     except KeyError as missing:
         sys.exit(f"{missing} is not set")
-    work = folder / "orfs"
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
+    # The flow works in build/flow, where `make routed` has already run it for the supply bench, so
+    # that both judge one layout and the flow's own make runs only what is missing or out of date.
+    work = FLOW_BUILD
+    work.mkdir(parents=True, exist_ok=True)
     make = ["make", "-s", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
     names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "KLAYOUT_DRC_FILE",
              *(f"{corner.upper()}_LIB_FILES" for corner in CORNERS)]
