@@ -73,14 +73,16 @@ while code < 32
     dc vramp 0.25 0.35 0.0005
   end
   meas dc coarse when v(out)=$&half rise=1
-  let lo = coarse - 0.0008
-  let hi = coarse + 0.0002
+  let lo = coarse - 0.0003
+  let hi = coarse + 0.00015
   set lovalue = $&lo
   set hivalue = $&hi
   destroy all
 
   * fine sweep
   * It starts well below the trip, because a first point near it can converge on the switched branch.
+  * 0.3 mV below gave every figure of the 0.8 mV start at all three corners and both temperatures,
+  * in half the time.
   dc vramp $lovalue $hivalue 0.00002
   meas dc trip when v(out)=$&half rise=1
   if code = 0

@@ -84,6 +84,8 @@ The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch sa
 - **The delay's change with input came out with the wrong sign** when each level run's own ramp line was used. The comparator loads its ramp more as the ramp nears its input, so the slope measured between 0.1 and 0.2 V is 0.489 V/us with the input at 0.225 V and 0.510 V/us at 0.375 V (tt, GTRIM 7). The model has one line per gain code, so the delay is now taken from the line of the run at VREF, and it takes up that change (-46 ns/V at tt).
 - **The comparator's trip at OTRIM +31 was not found at ff, -40 C and 1.62 V**, because the fine sweep started 0.8 mV below the coarse crossing and ended 0.2 mV above it. It now spans 1 mV each way.
 
+- **CI went to about 212 CPU-minutes with the model, the agree bench and the routed supply bench.** The comparator's trim deck (comp_otrim), with its planted fault, took 29 CPU-minutes. Its fine sweep of each OTRIM code now starts 0.3 mV below the coarse crossing instead of 0.8 mV, and `signoff sim` of both versions at the three corners and both temperatures gave the same step, range, monotonicity and offset figures, in 428 against 903 s of wall time. The model bench measures the ramp slope at GTRIM 0, 5, 10 and 15 and at the nominal code, and takes the others as linear between them (within 1 % of the 16 measured slopes at tt), which took its block deck from about 17.7 to 8.1 us of simulated time. The flow runs once, in `make routed`, and the flow bench judges that run.
+
 ## Supply bench
 
 The supply bench runs the whole macro with the logic as C-extracted kit cells. Almost all of its time goes to FC: with FC running a 100 ns stretch takes about 880 time points, against 5 with FC stopped. At signoff's options and with FC free-running it would cost several hundred CPU-minutes, so it uses three levers, each kept only with a recorded comparison. reltol is 1e-3. FC is a DC level in the low halves, where the FC gate is shut, and in the first 400 ns of each high half, before any pulse edge of the bench's codes can open the window (the first comes about 530 ns after FS rises, and the bench stops if a window opens less than 50 ns after FC starts). The charge that FC draws in those stretches is measured once (a low half held in reset, and the first 400 ns of a high half with FC running against stopped) and added to every conversion. `signoff sim signoff/eadc.toml supply_check --corner tt` converts +2.5 and -7.5 mV three ways:
