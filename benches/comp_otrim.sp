@@ -66,11 +66,27 @@ while code < 32
   alter vot5 dc = b5
 
   * coarse sweep near the last trip, widened when the trip lies outside
+  * A sweep in 0.5 mV steps is taken again in 0.1 mV steps around its crossing, so that the fine
+  * sweep's short window holds the trip.
+  set refine = 0
+  if window_step gt 0.0002
+    set refine = 1
+  end
   dc vramp $&window_lo $&window_hi $&window_step
   let last = length(v(out)) - 1
   if v(out)[0] gt half or v(out)[last] lt half
     destroy all
     dc vramp 0.25 0.35 0.0005
+    set refine = 1
+  end
+  if $refine
+    meas dc wide when v(out)=$&half rise=1
+    let lo = wide - 0.001
+    let hi = wide + 0.001
+    set lovalue = $&lo
+    set hivalue = $&hi
+    destroy all
+    dc vramp $lovalue $hivalue 0.0001
   end
   meas dc coarse when v(out)=$&half rise=1
   let lo = coarse - 0.0003

@@ -58,9 +58,9 @@ pending list.
      - serious
      - FC gate opened by FS. Comparators at most 6 uA each. The supply bench moves to the routed netlist
        once the flow exists.
-     - supply.idd_ua at tt with C-extracted kit cells. The routed netlist belongs to the flow, not built
-       yet.
-       Run: supply.idd_ua at tt (README). The routed netlist is not built yet.
+     - supply.idd_ua at tt with C-extracted kit cells on the flow's routed netlist.
+       Run: 34.95 uA at tt on the routed logic with its wire capacitance (14.43 uA held in reset), 3.7 %
+       above the netlist before place and route (CI run at 46c3774), met.
    * - R6
      - LSB at ss_cold with cap high. The MIM unit moves +13.4 % and the node's other 0.2 pF stays, so
        GTRIM = 15 could not reach 0.5 V/us.
@@ -75,8 +75,9 @@ pending list.
        phases and puts every transition 1.25 mV low.
      - serious
      - The count threshold is shifted by half an FC period, taken on the FC falling edge.
-     - model.dnl_lsb with the +/-0 widths. The model bench is not built yet.
-       Not built: the model bench. See R19.
+     - model.dnl_lsb with the +/-0 widths.
+       Run: DNL 0.219, 0.237 and 0.215 LSB at tt, ss_cold and ff_hot over eight FC phases, with the +0 and
+       -0 codes 0.76 to 1.23 LSB wide and every other code within 0.025 LSB (CI run at 46c3774), met.
    * - R8
      - OTRIM is two's complement. With every bit steering the same way, codes 0 and -1 lie 126 units apart
        and half the samples trim badly.
@@ -152,8 +153,9 @@ pending list.
        costs 17 fJ instead of 43 fJ, and the stock flow put eight buffers on FC.
      - serious
      - The supply bench simulates the kit cells C-extracted. The flow holds FC's tree to one buffer level.
-     - supply.idd_ua with parasitics = "c" on every kit cell. The flow is not built yet.
-       Run: supply with parasitics = "c" on every kit cell. The flow is not built yet.
+     - supply.idd_ua with parasitics = "c" on every kit cell. The flow holds FC's tree to one level.
+       Run: supply with parasitics = "c" on every kit cell of the routed logic. The flow builds a tree on
+       FREF only, FC drives the two clock gates and their sinks with no buffer, met.
    * - R17
      - Offset against ramp loading. An lvt pair big enough for a 1.3 mV pair line slows the ramp beyond
        the gain trim.
@@ -182,7 +184,7 @@ pending list.
      - serious
      - Superseded by R25: ramp_rst is a flop on FREF and the core delays its release by kit cells.
      - The trim bench prints the code-15 fraction of every code it weighs (quarter steps between 0 and 1
-       over the samples). The model bench, not built yet, is to measure the +/-0 code widths.
+       over the samples). The model bench gives the +/-0 code widths (R7).
 
 Review of the first transistor cut
 ----------------------------------

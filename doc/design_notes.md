@@ -84,7 +84,7 @@ The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch sa
 - **The delay's change with input came out with the wrong sign** when each level run's own ramp line was used. The comparator loads its ramp more as the ramp nears its input, so the slope measured between 0.1 and 0.2 V is 0.489 V/us with the input at 0.225 V and 0.510 V/us at 0.375 V (tt, GTRIM 7). The model has one line per gain code, so the delay is now taken from the line of the run at VREF, and it takes up that change (-46 ns/V at tt).
 - **The comparator's trip at OTRIM +31 was not found at ff, -40 C and 1.62 V**, because the fine sweep started 0.8 mV below the coarse crossing and ended 0.2 mV above it. It now spans 1 mV each way.
 
-- **CI went to about 212 CPU-minutes with the model, the agree bench and the routed supply bench.** The comparator's trim deck (comp_otrim), with its planted fault, took 29 CPU-minutes. Its fine sweep of each OTRIM code now starts 0.3 mV below the coarse crossing instead of 0.8 mV, and `signoff sim` of both versions at the three corners and both temperatures gave the same step, range, monotonicity and offset figures, in 428 against 903 s of wall time. The model bench measures the ramp slope at GTRIM 0, 5, 10 and 15 and at the nominal code, and takes the others as linear between them (within 1 % of the 16 measured slopes at tt), which took its block deck from about 17.7 to 8.1 us of simulated time. The flow runs once, in `make routed`, and the flow bench judges that run.
+- **CI went to about 212 CPU-minutes with the model, the agree bench and the routed supply bench.** The comparator's trim deck (comp_otrim), with its planted fault, took 29 CPU-minutes. Its fine sweep of each OTRIM code now starts 0.3 mV below the coarse crossing instead of 0.8 mV, and `signoff sim` of both versions at the three corners and both temperatures gave the same step, range, monotonicity and offset figures, in 428 against 903 s of wall time. The CI run at 46c3774 then missed the planted DAC fault: with bit 5 steered the wrong way the trip jumps by some 16 mV at one code, the sweep fell back to 0.5 mV steps, and a crossing taken from that grid can lie more than 0.15 mV below the trip, so the short fine sweep found none and the run gave no value. A 0.5 mV sweep is now taken again in 0.1 mV steps around its crossing; the faulted copy then reads one non-monotonic step, and the nominal figures moved by at most 0.01 mV (range -8.087 against -8.077 mV at tt, -40 C). The model bench measures the ramp slope at GTRIM 0, 5, 10 and 15 and at the nominal code, and takes the others as linear between them (within 1 % of the 16 measured slopes at tt), which took its block deck from about 17.7 to 8.1 us of simulated time. The flow runs once, in `make routed`, and the flow bench judges that run.
 
 ## Supply bench
 
