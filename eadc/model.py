@@ -393,7 +393,7 @@ def stimulus(plan, first_fs_s, lead_conversions=1):
     for time, name, value in events:
         state[name] = value
         lines.append(stimulus_line(time, levels()))
-    return "\n".join(lines) + "\n", edges[-1]
+    return "\n".join(lines) + "\n"
 
 
 def model_deck(stop_s, fc_hz, fc_phase=0.0, pulses=True):
@@ -509,7 +509,7 @@ def convert(folder, parameters, plan, fc_hz=FC_HZ, fc_phase=0.0, pulses=True):
     first = falls(run_model(folder, [plan[0]], 10 * FREF_HALF_S, fc_hz, fc_phase)["ramp_rst"])
     if not first:
         raise SystemExit("the model never released its ramps")
-    text, _ = stimulus(plan, first[0] - OUTPUT_DELAY_S)
+    text = stimulus(plan, first[0] - OUTPUT_DELAY_S)
     (folder / "stimulus.txt").write_text(text)
     stop = first[0] + 4 * FREF_HALF_S * (len(plan) + 2)
     changes = run_model(folder, None, stop, fc_hz, fc_phase, pulses)
@@ -519,7 +519,7 @@ def convert(folder, parameters, plan, fc_hz=FC_HZ, fc_phase=0.0, pulses=True):
 def run_model(folder, plan, stop_s, fc_hz, fc_phase=0.0, pulses=False):
     if plan is not None:
         # a plan whose inputs change after the stop time: only the reset and FREF matter here
-        text, _ = stimulus(plan, stop_s + FREF_HALF_S / 2)
+        text = stimulus(plan, stop_s + FREF_HALF_S / 2)
         (folder / "stimulus.txt").write_text(text)
     deck = folder / "model.sp"
     deck.write_text(model_deck(stop_s, fc_hz, fc_phase, pulses))

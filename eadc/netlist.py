@@ -405,6 +405,18 @@ def convert(netlist_path, spice_path, liberty_path, top=None):
     return lines, sorted(cells)
 
 
+def kit_files(spice=None, liberty=None):
+    """The kit's cell SPICE and Liberty, each from PDK_ROOT unless given, and a check that both exist."""
+    if not (spice and liberty):
+        folder = kit_folder()
+        spice = spice or folder / "spice" / "sky130_fd_sc_hd.spice"
+        liberty = liberty or folder / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    for path in (spice, liberty):
+        if not Path(path).is_file():
+            raise NetlistError(f"kit file {path} not found")
+    return spice, liberty
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", help="Yosys write_verilog netlist")
@@ -416,15 +428,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        if options.spice and options.liberty:
-            spice, liberty = options.spice, options.liberty
-        else:
-            folder = kit_folder()
-            spice = options.spice or folder / "spice" / "sky130_fd_sc_hd.spice"
-            liberty = options.liberty or folder / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-        for path in (spice, liberty):
-            if not Path(path).is_file():
-                raise NetlistError(f"kit file {path} not found")
+        spice, liberty = kit_files(options.spice, options.liberty)
         lines, cells = convert(options.netlist, spice, liberty, options.top)
     except (NetlistError, OSError) as error:
         print(f"netlist.py: error: {error}", file=sys.stderr)

@@ -8,7 +8,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from .netlist import (KIT_PREFIX, NetlistError, Nets, instance_lines, kit_folder, read_liberty_directions, read_module,
+from .netlist import (KIT_PREFIX, NetlistError, Nets, instance_lines, kit_files, read_liberty_directions, read_module,
                       read_spice_ports, spice_name)
 
 # The flow writes fill and tap cells out of the Verilog. They hold no function, so they are left out
@@ -231,15 +231,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        if options.spice and options.liberty:
-            spice, liberty = options.spice, options.liberty
-        else:
-            folder = kit_folder()
-            spice = options.spice or folder / "spice" / "sky130_fd_sc_hd.spice"
-            liberty = options.liberty or folder / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-        for path in (spice, liberty):
-            if not Path(path).is_file():
-                raise NetlistError(f"kit file {path} not found")
+        spice, liberty = kit_files(options.spice, options.liberty)
         lines, cells, farads = convert(options.netlist, options.spef, options.ports, spice, liberty, options.top)
     except (NetlistError, OSError) as error:
         print(f"routed_netlist: error: {error}", file=sys.stderr)

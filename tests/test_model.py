@@ -66,7 +66,7 @@ def test_line_fit_and_interpolation():
 
 def test_stimulus_bits_and_change_times():
     plan = [(0.3, 0.3, 7, 0), (0.31, 0.29, 15, -1)]
-    text, _ = model.stimulus(plan, first_fs_s=3.25e-6)
+    text = model.stimulus(plan, first_fs_s=3.25e-6)
     lines = [line.split() for line in text.splitlines()]
     assert all(len(line) == 1 + 2 + 4 + 6 + 32 for line in lines)
     # the second case arrives 250 ns before its release, at 3.25 + 2 * 2 - 0.25 us
