@@ -1,4 +1,4 @@
-* eadc_ramps slope, pedestal and the gain code for 0.5 V/us, each ramp loaded by its comparator
+* eadc_ramps slope, pedestal and gain codes, each ramp loaded by its comparator
 
 * eadc_ramps has no cell of its own in eadc.toml, and ramps.toml holds only the core, so each
 * configuration takes from these files what it does not supply itself.
@@ -6,7 +6,7 @@
 .include ../spice/eadc_comp.sp
 .include ../spice/eadc_pulse.sp
 
-.param gt0=1 gt1=1 gt2=1 gt3=0
+.param gt0=1 gt1=1 gt2=1 gt3=0 vinp_level=0.3
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -26,10 +26,11 @@ xrst rst_in VSS VSS VDD VDD RST sky130_fd_sc_hd__inv_1
 
 xdut VDD VSS IREF GT0 GT1 GT2 GT3 RST RAMPP RAMPM PBIAS eadc_ramps
 
-* comparator inputs at 0.3 V through the pin's source impedance
-vpin vpin VSS 0.3
-xrinp vpin vinp VSS sky130_fd_pr__res_high_po w=1 l=61
-xrinm vpin vinm VSS sky130_fd_pr__res_high_po w=1 l=61
+* comparator inputs through the pin's source impedance
+vpinp vpinp VSS {vinp_level}
+vpinm vpinm VSS 0.3
+xrinp vpinp vinp VSS sky130_fd_pr__res_high_po w=1 l=61
+xrinm vpinm vinm VSS sky130_fd_pr__res_high_po w=1 l=61
 cinp vinp VSS 1p
 cinm vinm VSS 1p
 
@@ -43,7 +44,7 @@ xpulsem VDD VSS cmpm RST pulsem eadc_pulse
 
 .control
 set num_threads=1
-save v(rampp) v(rampm) v(rst)
+save v(rampp) v(rampm) v(rst) v(pulsep) v(pulsem)
 setplot const
 let codes = vector(5)
 let codes[0] = 0
@@ -53,6 +54,7 @@ let codes[3] = 11
 let codes[4] = 15
 let slopes = vector(5)
 let chords = vector(5)
+let differences = vector(5)
 let index = 0
 
 * slopes at each code
@@ -102,6 +104,19 @@ while index < 5
     let pedestal_m_mv = (vm_a - slope_m*1meg*200n)*1000
     print held_p_mv held_m_mv pedestal_p_mv pedestal_m_mv
   end
+
+  * time difference at +75 mV, the input of the gain trim's code-15 transition
+  * Steps of at most 0.5 ns, because 5 ns steps moved the needed code by 0.7 at ff.
+  alterparam vinp_level = 0.375
+  reset
+  tran 0.5n 1300n 0 0.5n
+  let half = @vdd[dc]/2
+  meas tran t_plus when v(pulsep)=$&half rise=1
+  meas tran t_minus when v(pulsem)=$&half rise=1
+  let difference_ns = (t_plus - t_minus)/1n
+  echo difference_code{$&code}_ns = $&difference_ns
+  let const.differences[const.index] = difference_ns
+  alterparam vinp_level = 0.3
   setplot const
   let index = index + 1
 end
@@ -130,5 +145,24 @@ if 15 - gtrim_needed_chord < gtrim_margin_chord
   let gtrim_margin_chord = 15 - gtrim_needed_chord
 end
 print gtrim_needed gtrim_margin gtrim_needed_chord gtrim_margin_chord
+
+* gain code that the trim aims at
+* The gain trim puts the code-15 transition at 75 mV, which is 30 FC periods (150 ns) of time
+* difference. That includes the comparators' change of delay with input level, which the slope
+* below the crossing leaves out, and at ff it moves the code by a code or more.
+let target_ns = 150
+let gtrim_trim_needed = codes[3] + (target_ns - differences[3])/(differences[4] - differences[3])*(codes[4] - codes[3])
+let index = 3
+while index > 0
+  let index = index - 1
+  if differences[index + 1] < target_ns
+    let gtrim_trim_needed = codes[index] + (target_ns - differences[index])/(differences[index + 1] - differences[index])*(codes[index + 1] - codes[index])
+  end
+end
+let gtrim_trim_margin = gtrim_trim_needed
+if 15 - gtrim_trim_needed < gtrim_trim_margin
+  let gtrim_trim_margin = 15 - gtrim_trim_needed
+end
+print gtrim_trim_needed gtrim_trim_margin
 .endc
 .end

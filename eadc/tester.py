@@ -20,6 +20,7 @@ SHORT_HALF_S = 350e-9
 SOURCE_RESISTOR = "w=1 l=61"
 TRIM_PINS = [f"ot{bit}" for bit in range(6)] + [f"gt{bit}" for bit in range(4)]
 WORD_NODES = ["sign1", "sign0", "mag3", "mag2", "mag1", "mag0"]
+IREF_A = 1e-6
 
 
 def process_cpu_s():
@@ -127,7 +128,7 @@ def sources(edge_count, driver_supply="VDD", held_in_reset=False, fref_drivers=T
                  f"\nxfref2 fref_bar 0 0 {driver_supply} {driver_supply} fref sky130_fd_sc_hd__inv_2")
     reset = "dc 0" if held_in_reset else f"pwl(0 0 {RELEASE_S:.9g} 0 {RELEASE_S + 1e-9:.9g} {{supply}})"
     return f"""vsupply VDD 0 dc {{supply}}
-iref IREF 0 dc 1u
+iref IREF 0 dc {IREF_A:.6g}
 riref IREF 0 10g
 
 {input_sources()}
@@ -196,7 +197,7 @@ class ConversionBench:
 
     # transients
 
-    def start(self, vdd, temp, short_plan=False, inputs=(pins.VREF, pins.VREF)):
+    def start(self, vdd, temp, short_plan=False, inputs=(pins.VREF, pins.VREF), iref_a=IREF_A):
         """Begin a transient at this supply and temperature, held in reset until RST_N is released.
         The circuit is read in again for each transient, because d_cosim keeps its logic state across
         ngspice's reset. The same deck and seed draw the same mismatch sample."""
@@ -208,6 +209,8 @@ class ConversionBench:
         self.session.command(f"option temp={temp:.6g}")
         self.session.new_transient()
         self.session.command(f"alter vfselect dc={1 if short_plan else 0}")
+        if iref_a != IREF_A:
+            self.session.command(f"alter iref dc={iref_a:.6g}")
         self.set_trim(**self.codes)
         self.set_inputs(*inputs)
         self.edges = fref_edges(self.edge_count, short_plan)
