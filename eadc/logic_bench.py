@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .tester import ROOT, process_cpu_s
 
-SOURCES = ["tb/eadc_ctrl_tb.sv", "rtl/eadc_model.sv", "rtl/eadc_clock_gate.sv", "rtl/eadc_ctrl.sv"]
+SOURCES = ["tb/eadc_ctrl_tb.sv", "rtl/eadc_model.sv", "rtl/eadc_clock_gate.sv", "rtl/eadc_ctrl.sv", "rtl/eadc_sync.sv"]
 FIGURES = ("failures", "unknown_outputs")
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 

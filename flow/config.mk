@@ -35,6 +35,9 @@ export CTS_ARGS = -clk_nets FREF -buf_list sky130_fd_sc_hd__clkbuf_4 -sink_clust
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 
+# FC_RUN left unbuffered, in flow/fc_run_port.tcl
+export PRE_GLOBAL_PLACE_TCL = $(PROJECT_ROOT)/flow/fc_run_port.tcl
+
 # Tie cell padding at every legalisation
 export PRE_DETAIL_PLACE_TCL = $(PROJECT_ROOT)/flow/tie_padding.tcl
 export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/tie_padding.tcl

@@ -59,6 +59,20 @@ set_clock_groups -asynchronous \
 # their reset-to-Q arcs, so that the AND that clocks both stays timed.
 set_disable_timing -from RESET_B -to Q [concat $up_flop $down_flop]
 
+# Window synchroniser
+# Its two flops are eadc_sync, a transistor cell beside this logic, clocked from FC_RUN
+# and read back on WINDOW_SYNC by the window gate. A clock at FC_RUN carries the latency
+# of the FC gate and the port's buffer to both ports. The cell takes WINDOW_OPEN with a
+# setup of at most 0.3 ns and gives WINDOW_SYNC 0.3 to 1.2 ns after its clock, over the
+# slow and fast corners with the strap as load.
+create_generated_clock -name fc_run -source [get_ports FC] -divide_by 1 [get_ports FC_RUN]
+set_output_delay -clock fc_run -max 0.3 [get_ports WINDOW_OPEN]
+set_output_delay -clock fc_run -min -0.3 [get_ports WINDOW_OPEN]
+set_output_delay -clock fc_run -max 0.3 [get_ports CLEAR]
+set_output_delay -clock fc_run -min -0.3 [get_ports CLEAR]
+set_input_delay -clock fc_run -max 1.2 [get_ports WINDOW_SYNC]
+set_input_delay -clock fc_run -min 0.3 [get_ports WINDOW_SYNC]
+
 # Crossings
 # FC and the pulse formers are asynchronous to FREF and to each other. FS opens the
 # FC gate while the window synchroniser is held clear, and closes it with the
@@ -67,7 +81,7 @@ set_disable_timing -from RESET_B -to Q [concat $up_flop $down_flop]
 # one FC period of data delay and has no hold check.
 set crossing_clocks {{fref fc} {fc fref} {fref pulsep} {fref pulsem} {fref detector_up}
   {fref detector_down} {pulsep fref} {pulsem fref} {detector_up fref} {detector_down fref}
-  {pulsep fc} {pulsem fc}}
+  {pulsep fc} {pulsem fc} {fref fc_run} {pulsep fc_run} {pulsem fc_run}}
 foreach pair $crossing_clocks {
   lassign $pair from to
   set_max_delay -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to] $fc_period

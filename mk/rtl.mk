@@ -4,7 +4,8 @@ PYTHON ?= python3
 NGSPICE ?= ngspice
 RTL_BUILD := build/rtl
 RTL_SOURCES := rtl/eadc_clock_gate.sv rtl/eadc_ctrl.sv
-RTL_COSIM_SOURCES := rtl/eadc_ctrl_cosim.sv $(RTL_SOURCES)
+# The window synchroniser is a transistor cell beside the logic, so synthesis never sees it.
+RTL_COSIM_SOURCES := rtl/eadc_ctrl_cosim.sv rtl/eadc_sync.sv $(RTL_SOURCES)
 HD_ROOT = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIB = $(HD_ROOT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
@@ -27,7 +28,7 @@ RTL_YOSYS_SCRIPT = read_liberty -lib $(HD_LIB); \
 	tee -o $(RTL_BUILD)/eadc_ctrl.stat stat -liberty $(HD_LIB); \
 	write_verilog -noattr -noexpr $@
 
-RTL_MODEL_SOURCES := rtl/eadc_model_cosim.sv rtl/eadc_model.sv $(RTL_SOURCES)
+RTL_MODEL_SOURCES := rtl/eadc_model_cosim.sv rtl/eadc_model.sv rtl/eadc_sync.sv $(RTL_SOURCES)
 NGSPICE_COSIM_INCLUDE ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/src /usr/share/ngspice/scripts/src))
 
 .PHONY: rtl rtl-test
@@ -54,7 +55,7 @@ $(RTL_BUILD)/eadc_ctrl_cosim.so: $(RTL_COSIM_SOURCES) mk/rtl.mk
 	rm -rf $(RTL_BUILD)/cosim/* $@
 	for source in $(RTL_COSIM_SOURCES); do cp $$source $(RTL_BUILD)/cosim/$$(basename $$source .sv).v; done
 	cd $(RTL_BUILD)/cosim && $(NGSPICE) -n vlnggen -- --top-module eadc_ctrl_cosim --x-initial-edge \
-	  eadc_ctrl_cosim.v eadc_clock_gate.v eadc_ctrl.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	  eadc_ctrl_cosim.v eadc_sync.v eadc_clock_gate.v eadc_ctrl.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $(RTL_BUILD)/cosim/eadc_ctrl_cosim.so || { cat $(RTL_BUILD)/cosim/vlnggen.log; echo "vlnggen built no library" >&2; exit 1; }
 	cp $(RTL_BUILD)/cosim/eadc_ctrl_cosim.so $@
 
@@ -70,9 +71,9 @@ $(RTL_BUILD)/eadc_model_cosim.so: $(RTL_MODEL_SOURCES) rtl/cosim/eadc_model_shim
 	  > $(RTL_BUILD)/model.log 2>&1 || { cat $(RTL_BUILD)/model.log; exit 1; }
 	cp $(RTL_BUILD)/model/eadc_model_cosim.so $@
 
-$(RTL_BUILD)/eadc_ctrl_tb.vvp: tb/eadc_ctrl_tb.sv rtl/eadc_model.sv $(RTL_SOURCES)
+$(RTL_BUILD)/eadc_ctrl_tb.vvp: tb/eadc_ctrl_tb.sv rtl/eadc_model.sv rtl/eadc_sync.sv $(RTL_SOURCES)
 	@mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ -s eadc_ctrl_tb tb/eadc_ctrl_tb.sv rtl/eadc_model.sv $(RTL_SOURCES)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s eadc_ctrl_tb tb/eadc_ctrl_tb.sv rtl/eadc_model.sv rtl/eadc_sync.sv $(RTL_SOURCES)
 
 rtl-test: $(RTL_BUILD)/eadc_ctrl_tb.vvp
 	vvp -n $< > $(RTL_BUILD)/eadc_ctrl_tb.log; status=$$?; cat $(RTL_BUILD)/eadc_ctrl_tb.log; \

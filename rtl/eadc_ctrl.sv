@@ -2,7 +2,8 @@
 // the ramps and lets FC in, where the synchronised XOR of the two pulse-former outputs gates a
 // saturating 5-bit counter and a three-state detector latches which edge came first. In the
 // low half the word is registered, everything is cleared until FS rises, and DV marks the word
-// from the first whole conversion after reset on.
+// from the first whole conversion after reset on. The two synchroniser flops are a cell of
+// their own (eadc_sync) outside this module, between WINDOW_OPEN and WINDOW_SYNC.
 module eadc_ctrl (
     input  logic       FREF,
     input  logic       FC,
@@ -12,7 +13,11 @@ module eadc_ctrl (
     output logic       RAMP_RST,
     output logic       DV,
     output logic [1:0] SIGN,
-    output logic [3:0] MAG
+    output logic [3:0] MAG,
+    output logic       FC_RUN,
+    output logic       WINDOW_OPEN,
+    output logic       CLEAR,
+    input  logic       WINDOW_SYNC
 );
 
   logic [1:0] hold_sync;
@@ -25,7 +30,6 @@ module eadc_ctrl (
   logic       window;
   logic       opening_reset;
   logic       window_open;
-  logic [1:0] window_sync;
   logic       count_clock;
   logic [4:0] count;
   logic       saturated;
@@ -77,7 +81,8 @@ module eadc_ctrl (
   // so a rising edge counts only if the window was open at the falling edge before it and is
   // still open at it. We take the opening half an FC period late and the closing on time,
   // which removes half a count from the mean and puts the phase-averaged transitions at
-  // exactly k times 5 mV.
+  // exactly k times 5 mV. The two rising-edge stages after it are eadc_sync, whose latches
+  // regenerate far faster than the kit's at ss_cold.
   assign window = PULSEP ^ PULSEM;
   assign opening_reset = ~window | clear;
 
@@ -85,12 +90,12 @@ module eadc_ctrl (
     if (opening_reset) window_open <= 1'b0;
     else window_open <= 1'b1;
 
-  always_ff @(posedge fc_run or posedge clear)
-    if (clear) window_sync <= 2'b00;
-    else window_sync <= {window_sync[0], window_open};
+  assign FC_RUN = fc_run;
+  assign WINDOW_OPEN = window_open;
+  assign CLEAR = clear;
 
   // Window clock gate and counter
-  eadc_clock_gate window_gate (.clock(fc_run), .enable(window_sync[1]), .gated(count_clock));
+  eadc_clock_gate window_gate (.clock(fc_run), .enable(WINDOW_SYNC), .gated(count_clock));
 
   always_ff @(posedge count_clock or posedge clear)
     if (clear) count <= 5'd0;

@@ -14,6 +14,10 @@ module eadc_model_cosim (
   logic pulsem;
   real  vinp;
   real  vinm;
+  logic fc_run;
+  logic window_open;
+  logic clear;
+  logic window_sync;
 
   assign vinp = VOLTS_PER_CODE * vinp_code;
   assign vinm = VOLTS_PER_CODE * vinm_code;
@@ -42,7 +46,13 @@ module eadc_model_cosim (
       .RAMP_RST(ramp_reset),
       .DV(dout[6]),
       .SIGN(dout[5:4]),
-      .MAG(dout[3:0])
+      .MAG(dout[3:0]),
+      .FC_RUN(fc_run),
+      .WINDOW_OPEN(window_open),
+      .CLEAR(clear),
+      .WINDOW_SYNC(window_sync)
   );
+
+  eadc_sync sync (.CK(fc_run), .D(window_open), .CLEAR(clear), .Q(window_sync));
 
 endmodule

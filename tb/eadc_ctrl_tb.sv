@@ -14,8 +14,13 @@ module eadc_ctrl_tb #(
   logic       DV;
   logic [1:0] SIGN;
   logic [3:0] MAG;
+  logic       FC_RUN;
+  logic       WINDOW_OPEN;
+  logic       CLEAR;
+  logic       WINDOW_SYNC;
 
   eadc_ctrl dut (.*);
+  eadc_sync sync (.CK(FC_RUN), .D(WINDOW_OPEN), .CLEAR(CLEAR), .Q(WINDOW_SYNC));
 
   // Bench settings, changed only in the FS low half
   real fs_high = 1000.0;

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "rtl"
 SUBCKT = (".subckt eadc_ctrl VDD VSS FREF FC RST_N PULSEP PULSEM RAMP_RST DV "
-          "SIGN1 SIGN0 MAG3 MAG2 MAG1 MAG0")
+          "SIGN1 SIGN0 MAG3 MAG2 MAG1 MAG0 FC_RUN WINDOW_OPEN CLEAR WINDOW_SYNC")
 
 
 def make(target):
