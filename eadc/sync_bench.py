@@ -33,7 +33,7 @@ FINE_WIDTH_S = 1e-14
 KIT_COARSE_WIDTH_S = 1e-11
 KIT_FINE_WIDTH_S = 1e-12
 # Every GATE edge this close to the window gate's balance is counted as a failure, on either side. At
-# ss_cold the gated clock rises on time at 1e-10 s and 0.2 ns late at 1e-11 s.
+# ss_cold a rising GATE 1e-10 s early gave a gated clock 0.50 ns after its clock, and 1e-11 s early 0.70 ns.
 GATE_WINDOW_S = 1e-10
 COARSE_OPTIONS = "reltol=1e-5 abstol=1e-14 vntol=1e-8"
 # At reltol 1e-6 the numerical error alone decides a flop within about 1e-14 s of its balance point.
@@ -290,14 +290,14 @@ cwgatelatch gate_latch_clock 0 14f
 def sync_deck(header, netlist):
     measured = MEASURED_EDGE_S
     return head("eadc_sync on FC_RUN, its D falling and rising through the logic's port buffer", header, netlist,
-                f"on_closing = 1 on_rising = 1 t_closing = {measured:.12g} t_rising = {measured:.12g}") + f"""
+                f"t_closing = {measured:.12g} t_rising = {measured:.12g}") + f"""
 * FC through a clock gate, as it reaches the logic
 * Its edges go on for a period past the measured one, so that each flop's output reaches the window gate.
 vfc fc 0 pwl({clock_pwl(clock_edges(6), "{vdd}")})
 vclear clear 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.25n 0)
 
 * Closing edge, window_open falling at the reset of the opening flop
-vclosing closing_supply 0 {{vdd * on_closing}}
+vclosing closing_supply 0 {{vdd}}
 xclosingclock fc closing_supply 0 0 closing_supply closing_supply fc_run_c {KIT}dlclkp_1
 xclosingopen fc_run_c closing_supply 0 0 0 closing_supply closing_supply open_load_c {KIT}dfrtn_1
 vclosingdata data_c 0 {step_pwl("t_closing", True, "{vdd}")}
@@ -312,7 +312,7 @@ cwqc q_c 0 4.5f
 cwcountc count_c 0 14f
 
 * Rising window_open, for the opening edge
-vrising rising_supply 0 {{vdd * on_rising}}
+vrising rising_supply 0 {{vdd}}
 xrisingclock fc rising_supply 0 0 rising_supply rising_supply fc_run_r {KIT}dlclkp_1
 xrisingopen fc_run_r rising_supply 0 0 0 rising_supply rising_supply open_load_r {KIT}dfrtn_1
 vrisingdata data_r 0 {step_pwl("t_rising", False, "{vdd}")}
@@ -334,7 +334,7 @@ cwcountr count_r 0 14f
 def kit_deck(header, netlist):
     measured = MEASURED_EDGE_S
     return head("The opening flop and the window gate, each left to decide after its FC edge", header, netlist,
-                f"on_opening = 1 on_gate = 1 t_opening = {measured + PERIOD_S / 2:.12g} "
+                f"t_opening = {measured + PERIOD_S / 2:.12g} "
                 f"t_gate_fall = {measured:.12g} t_gate_rise = {measured:.12g}") + f"""
 * FC through a clock gate, stopped low after the opening flop's falling edge and high after the
 * window gate's rising edge
@@ -343,7 +343,7 @@ vfcgate fc_gate 0 pwl({clock_pwl(clock_edges(3), "{vdd}")})
 vclear clear 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.25n 0)
 
 * Opening flop, its reset released through the logic's NOR, and its output through the port buffer
-vopening opening_supply 0 {{vdd * on_opening}}
+vopening opening_supply 0 {{vdd}}
 xopeningclock fc_open opening_supply 0 0 opening_supply opening_supply fc_run_o {KIT}dlclkp_1
 vrelease release_o 0 {step_pwl("t_opening", False, "{vdd}")}
 xrelease release_o 0 0 0 opening_supply opening_supply reset_o {KIT}nor2_1
@@ -358,7 +358,7 @@ cwcounto count_o 0 14f
 
 * Window gate, GATE falling and rising through the logic's input buffer
 * Two gates stand in for the one gate and eadc_sync's clock input on FC_RUN.
-vgate gate_supply 0 {{vdd * on_gate}}
+vgate gate_supply 0 {{vdd}}
 xgateclock fc_gate gate_supply 0 0 gate_supply gate_supply fc_run_g {KIT}dlclkp_1
 xgateopen fc_run_g gate_supply 0 0 0 gate_supply gate_supply open_load_g {KIT}dfrtn_1
 vgatefall source_f 0 {step_pwl("t_gate_fall", True, "{vdd}")}
@@ -375,7 +375,7 @@ cwsyncr sync_r 0 4.5f
 cwcountf count_f 0 14f
 cwcountr count_r 0 14f
 
-.save fc_run_o open_o d_o fc_run_g gate_f count_f xgatefall.a_476_413 gate_r count_r xgaterise.a_476_413
+.save fc_run_o open_o d_o fc_run_g gate_f count_f gate_r count_r
 .end
 """
 

@@ -100,7 +100,18 @@ The figures come from the CI run at commit 46c3774 (model and agree benches). Th
 
 ## Window synchroniser
 
-The closing edge of the window reaches the synchroniser at any FC phase and passes two dfrtp_1 stages before the window gate's latch. At ss_cold the kit flop's latches regenerate with time constants of 2.6 ns (master) and 3.6 ns (slave), and the gate's latch with 2.3 ns, so the MTBF of the closing edge is about 7.0e3 s (1.9 hours) with FC at 200 MHz and one conversion every 2 us. At tt the time constants are 77, 84 and 62 ps and the MTBF is beyond 1e40 s. A failure can corrupt the count of one conversion. The figures come from `signoff sim signoff/eadc.toml sync_resolution --corner ss_cold,tt` on C-extracted kit cells, and the design notes give the method and the open fix.
+The window opens on a falling FC edge through a flop in the logic, and both window edges then pass eadc_sync before the window gate's latch. eadc_sync is a hand-written cell beside the logic with two rising-edge flops and an asynchronous clear, built from lvt latches because the kit's flops regenerate with time constants of 2.6 to 3.6 ns at ss_cold. With FC at 200 MHz and one window a conversion, the MTBF at ss_cold is far above the 1e10 s that the project asks for. A failure can corrupt the count of one conversion.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| eadc_sync latch time constant, master and slave | 39.5 and 40.1 ps | 65.7 and 66.8 ps |
+| Window gate latch time constant (dlclkp_1) | 63.5 ps | 2.26 ns |
+| Opening flop master time constant (dfrtn_1) | 78.1 ps | 2.62 ns |
+| MTBF, closing edge | 2.9e89 s | 9.6e45 s |
+| MTBF, opening edge | 4.4e95 s | 3.1e45 s |
+| One-flop estimate, closing and opening edge | 2.7e96 and 8.5e109 s | 1.1e53 and 2.3e58 s |
+
+The figures come from `signoff sim signoff/eadc.toml sync_resolution --corner ss_cold,tt` on eadc_sync's schematic and C-extracted kit cells, and the design notes give the method.
 
 ## Block figures
 
