@@ -61,12 +61,12 @@ The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch sa
 - **yosys-slang rejected an instance named `cell`** (a keyword) and a flop with two asynchronous loads. The instance was renamed and the loads merged into one set.
 - **Verilator MULTIDRIVEN** on a synchroniser vector written from two clock domains. The first stage is a signal of its own.
 - **The code-centre checks could not see the half-period shift.** Both ways of removing it still passed, so the testbench gained code-width and phase-averaged transition checks.
-- **The window synchroniser's MTBF at ss_cold was about two hours.** Its two stages were dfrtp_1, whose latches regenerate with a tau of 2.63 ns (master) and 3.56 ns (slave) at ss, -40 C and 1.62 V, against 77 and 84 ps at tt. Every kit cell uses hvt PMOS devices, and at that corner they sit near threshold at the latch's balance point (about 0.67 V). The chain estimate gave 7.0e3 s for the closing edge. Two more dfrtp_1 stages would have reached about 1e6 years, but each flop clocked through the high half costs about 2.3 uA, which the supply row cannot carry once the wide range comes. The two stages are now eadc_sync, a hand-written cell beside eadc_ctrl in eadc_top, whose latches are lvt with the clock and clear switches kept off the storage nodes. It sits outside eadc_core, so the d_cosim benches keep 200 MHz clocks out of the analog netlist and see a behavioural copy (rtl/eadc_sync.sv). Its latches regenerate with 65.7 and 66.8 ps at ss_cold (39.5 and 40.1 ps at tt), and the MTBF at ss_cold is now 9.6e45 s for the closing edge and 3.1e45 s for the opening edge (sync_resolution, described under Benches).
+- **The window synchroniser's MTBF at ss_cold was about two hours.** Its two stages were dfrtp_1, whose latches regenerate with a tau of 2.63 ns (master) and 3.56 ns (slave) at ss, -40 C and 1.62 V, against 77 and 84 ps at tt. Every kit cell uses hvt PMOS devices, and at that corner they sit near threshold at the latch's balance point (about 0.67 V). The chain estimate gave 7.0e3 s for the closing edge. Two more dfrtp_1 stages would have reached about 1e6 years, but each flop clocked through the high half costs about 2.3 uA, which the supply row cannot carry once the wide range comes. The two stages are now eadc_sync, a hand-written cell beside eadc_ctrl in eadc_top, whose latches are lvt with the clock and clear switches kept off the storage nodes. It sits outside eadc_core, so the d_cosim benches keep 200 MHz clocks out of the analog netlist and see a behavioural copy (rtl/eadc_sync.sv). Its latches regenerate with 65.7 and 66.8 ps at ss_cold (39.5 and 40.1 ps at tt), and the MTBF at ss_cold is now 9.6e45 s for the closing edge and 3.1e45 s for the opening edge (sync_resolution, described under Benches). FC_RUN leaves the logic without a port buffer, because the flow's clkdlybuf4s15_1 there would take about 47 fJ a cycle. `signoff sim signoff/eadc.toml supply --corner tt` now gives 32.70 uA (34.95 uA with the kit flops in the CI run at 46c3774) and reads all 16 codes.
 
 ## Benches
 
 - **The drawn core made the converter's benches six times slower.** Magic writes each of the 399 fingers of the core as a transistor of its own, and the comparator's 150 units were separate instances. Parallel fingers are now merged (layout/merge_parallel.py, every capacitor kept) and the comparator's units are fingers of one device each: a 6 us transient at tt went from 35.8 to 17.0 s, against 14.2 s for the schematic core.
-- **The synchroniser bench.** `signoff sim signoff/eadc.toml sync_resolution --corner ss_cold` (eadc/sync_bench.py) starts each latch of eadc_sync, of the window gate's dlclkp_1 and of the opening flop's dfrtn_1 at its balance point and fits the growth of a 0.1 uV imbalance over three decades. It bisects D against CK through the logic's port buffer to 1e-14 s for both directions of D, and takes sync0's delay at 1e-10 to 1e-13 s from the balance. The second stage uses the first stage's curve, shifted by its longer output path and widened by the ratio of sync0's edge to the port buffer's where that is above 1. Past the last point a curve goes on with the slower of its last slope and the latch taus, and once CK falls the slave carries the state on with the measured handover gain (0.175 at ss_cold, 0.236 at tt). The window gate is counted as failing for every GATE edge within 0.1 ns of its balance, on either side, so the figure rests on eadc_sync alone. At ss_cold a rising GATE 0.1 ns before the balance let the gated clock rise 0.50 ns after its own clock, and 10 ps before it 0.70 ns after. The opening edge adds the opening flop, whose reset release is bisected against its falling edge and which has half a period to decide before eadc_sync samples. The one-flop formula exp(t_r / tau) / (T0 fc fd) is printed beside the chain, with T0 taken from the deepest measured point. At ss_cold the gate latch's balance moved by more than 1 ps between reltol 1e-5 and 1e-7, so the kit deck narrows only to 10 ps at the loose tolerance, and every search checks both ends of its bracket again at the tight one. The bench took 6.3 CPU-minutes at ss_cold and 6.7 at tt, about 93 transients each.
+- **The synchroniser bench.** `signoff sim signoff/eadc.toml sync_resolution --corner ss_cold` (eadc/sync_bench.py) starts each latch of eadc_sync, of the window gate's dlclkp_1 and of the opening flop's dfrtn_1 at its balance point and fits the growth of a 0.1 uV imbalance over three decades. It bisects D against CK through the logic's port buffer to 1e-14 s for both directions of D, and takes sync0's delay at 1e-10 to 1e-13 s from the balance. The second stage uses the first stage's curve, shifted by its longer output path and widened by the ratio of sync0's edge to the port buffer's where that is above 1. Past the last point a curve goes on with the slower of its last slope and the latch taus, and once CK falls the slave carries the state on with the measured handover gain (0.175 at ss_cold, 0.236 at tt). The window gate is counted as failing for every GATE edge within 0.1 ns of its balance, on either side, so the figure rests on eadc_sync alone. At ss_cold a rising GATE 0.1 ns before the balance let the gated clock rise 0.50 ns after its own clock, and 10 ps before it 0.70 ns after. The opening edge adds the opening flop, whose reset release is bisected against its falling edge and which has half a period to decide before eadc_sync samples. The one-flop formula exp(t_r / tau) / (T0 fc fd) is printed beside the chain, with T0 taken from the deepest measured point. At ss_cold the gate latch's balance moved by more than 1 ps between reltol 1e-5 and 1e-7, so the kit deck narrows only to 10 ps at the loose tolerance, and every search checks both ends of its bracket again at the tight one. The bench took 6.4 CPU-minutes at ss_cold and 7.0 at tt, with 94 and 92 transients.
 - **A pause read as a convergence failure.** ngspice reports a pause with the last stored error message, so a step that was rejected and retried made `stop when` print "Too many iterations without convergence". The session takes such a line as a pause only when the transient has reached the stop time and nothing else was reported.
 
 - **The second transient of a session started with a dead logic.** ngspice's `reset` does not reinitialise d_cosim, and the Verilator shim keeps its last outputs in static memory, so an output that started where it had stopped gave no event. Each transient now reads the circuit in again with a fresh copy of the library. The same deck and seed draw the same mismatch sample (checked by identical edge times).
