@@ -123,15 +123,15 @@ pending list.
      - Synchroniser at ss_cold. A dfrtp_1 resolves with tau near 0.3 ns, so two stages at 200 MHz give an
        MTBF of hours.
      - serious
-     - Three synchroniser flops. The latency is the same on both window edges. Open: the measured latches
-       are ten times slower than the plan assumed (below), so more stages buy little, and a faster latch
-       is needed.
-     - benches/sync_resolution.sp on C-extracted kit cells: the regeneration time constant of each latch
-       from a start at its balance point, and the window of window_sync[0] at window_sync[1]'s sample.
-       Run: `signoff sim signoff/eadc.toml sync_resolution --corner ss_cold,tt`. At ss_cold tau is
-       2.63 ns in the master latch, 3.56 ns in the slave and 2.26 ns in the window gate's latch, against a
-       5 ns FC period, and the closing edge's MTBF is 7.0e3 s (1.9 hours). At tt tau is 77, 84 and 62 ps
-       and the MTBF is beyond 1e40 s. Open (doc/design_notes.md).
+     - Three synchroniser flops. The latency is the same on both window edges. The measured kit latches
+       were ten times slower than the plan assumed (below), so the two rising-edge stages became eadc_sync,
+       a hand-written cell of lvt latches beside the logic.
+     - The kit flops first, on C-extracted cells: at ss_cold tau was 2.63 ns in the master latch, 3.56 ns
+       in the slave and 2.26 ns in the window gate's latch, against a 5 ns FC period, and the closing
+       edge's MTBF was 7.0e3 s (1.9 hours). eadc/sync_bench.py then measures eadc_sync with the kit cells
+       around it and gives both window edges an MTBF, with project rows of at least 1e10 s at ss_cold.
+       Run: `signoff sim signoff/eadc.toml sync_resolution --corner ss_cold,tt`. At ss_cold eadc_sync's
+       latches have a tau of 65.7 and 66.8 ps and the MTBF is 9.6e45 s (closing) and 3.1e45 s (opening).
    * - R14
      - Trim step over temperature. With the pair in weak inversion and every current a copy of IREF, the
        step scales with absolute temperature, so a large trim drifts past the held budget.
