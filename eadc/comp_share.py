@@ -28,8 +28,8 @@ class Group:
 # difference of its two devices; any other group's is that of its own devices against nominal.
 GROUPS = (
     Group("pair", ("xpair_input",), True, "input pair, 120/1"),
-    Group("cascode", ("xcas_input",), True, "lvt drain cascodes, 2/1"),
-    Group("load", ("xload_copy",), True, "load mirror, 4/8"),
+    Group("cascode", ("xcas_input",), True, "lvt drain cascodes, 8/1"),
+    Group("load", ("xload_copy",), True, "load mirror, 8/6"),
     Group("stage2", ("xstage2",), False, "second-stage lvt NMOS, 1/0.5"),
     Group("stage2_load", ("xstage2_load1",), False, "second-stage load unit, 4/2"),
     Group("tail", ("xtail",), False, "tail, 32 units of 4/2"),

@@ -14,7 +14,7 @@ SLOPE_NFET = 3.356e-3
 
 # offset lines of one comparator, V
 PAIR_LINE = 0.75e-3
-LOAD_LINE = 0.5e-3
+LOAD_LINE = 0.65e-3
 
 # operating point
 UNIT_CURRENT = 124e-9              # one PBIAS unit at IREF = 1 uA
@@ -57,8 +57,8 @@ def main():
     gm_pair = gm_id["tt"] * side_current
 
     # load mirror area: its Vt difference reaches the input through gm_load over gm_pair
-    load_table = gmid.sweep("nfet_01v8", load["l"], w=load["w"], corner="tt", temp=27, vds=0.3)
-    gm_load = gmid.at(load_table, "id", side_current, "gm_id") * side_current
+    load_table = gmid.sweep("nfet_01v8", load["l"], w=load["w"] / load["nf"], corner="tt", temp=27, vds=0.3)
+    gm_load = gmid.at(load_table, "id", side_current / load["nf"], "gm_id") * side_current
     load_area = 2 * (SLOPE_NFET * gm_load / gm_pair / LOAD_LINE) ** 2
 
     # trim unit, two units a code step
@@ -72,7 +72,7 @@ def main():
         ("pair current per side", f"{side_current * 1e6:.2f} uA", f"{tail_units} tail units of {UNIT_CURRENT * 1e9:.0f} nA"),
         ("pair gm/ID tt, ss_cold, ff_hot", " ".join(f"{value:.1f}" for value in gm_id.values()) + " 1/V", ""),
         ("load mirror area", f"{load_area:.0f} um2",
-         f"{load['w'] * load['l']:.0f} um2 (xload_copy {load['w']:g}/{load['l']:g})"),
+         f"{load['w'] * load['l']:.0f} um2 (xload_copy {load['w']:g}/{load['l']:g}, nf={load['nf']})"),
         ("tail Vsd at VIN 0.38 V, ss_cold", f"{(VDD_MIN - VIN_HIGH - vsg_cold) * 1e3:.0f} mV", "pair Vsg with no body effect"),
         ("trim unit current", f"{trim_unit * 1e9:.2f} nA",
          f"{UNIT_CURRENT / reference_units * 1e9:.2f} nA ({reference_units} reference units share one tail unit)"),

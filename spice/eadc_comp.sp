@@ -14,17 +14,25 @@ xpair_ramp pair_ramp RAMP tail tail sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad={4
 xpair_input pair_input VIN tail tail sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad={4*15*0.29} as={5*15*0.29} pd={4*2*(15+0.29)} ps={5*2*(15+0.29)} $ matched to xpair_ramp
 
 * drain cascodes
-* Gates on VIN, so the pair's drains follow the input and both pair devices keep Vsd = Vsg(pair) - Vsg(lvt),
-* about 0.2 to 0.3 V, at every input level. The ramp side's drain then holds still below the crossing,
-* which keeps the Miller part off the ramp load. The cascodes share the pair's well.
-xcas_ramp load_ramp RAMP pair_ramp tail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ long enough that load_input can rise to about 0.55 V at ff_hot, VIN = 0.22 V
-xcas_input load_input VIN pair_input tail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ matched to xcas_ramp
+* Gates on VIN, so the pair's drains follow the input and both pair devices keep Vsd = Vsg(pair) - Vsg(lvt)
+* at every input level. The ramp side's drain then holds still below the crossing, which keeps the
+* Miller part off the ramp load. The cascodes sit in the tail's VDD well, where the body effect lifts
+* their threshold to about 0.5 V at ff_hot, so with RAMP near 0 V their drains keep room above the
+* load diode and their channel charge stays off the ramp.
+xcas_ramp load_ramp RAMP pair_ramp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad={1*4*0.29} as={2*4*0.29} pd={1*2*(4+0.29)} ps={2*2*(4+0.29)} $ two 4/1 fingers, 0.10 V left to the pair at ff_hot with RAMP = 0
+xcas_input load_input VIN pair_input VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad={1*4*0.29} as={2*4*0.29} pd={1*2*(4+0.29)} ps={2*2*(4+0.29)} $ matched to xcas_ramp
 
 * load mirror
 * The ramp side's diode carries the current before the crossing, so it never collapses, and a copy of
 * it meets the VIN side's current at load_input, the high-impedance output of the first stage.
-xload_ramp load_ramp load_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ 16 um2 and gm/ID near 7.5, 0.5 mV at the input
-xload_copy load_input load_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)} $ matched to xload_ramp
+xload_ramp load_ramp load_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=6 nf=2 ad={1*4*0.29} as={2*4*0.29} pd={1*2*(4+0.29)} ps={2*2*(4+0.29)} $ two 4/6 fingers, 0.66 V at ff_hot with RAMP = 0, 0.63 mV at the input
+xload_copy load_input load_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=6 nf=2 ad={1*4*0.29} as={2*4*0.29} pd={1*2*(4+0.29)} ps={2*2*(4+0.29)} $ matched to xload_ramp
+
+* output clamp
+* Past the crossing the copy has nothing to sink, and load_input would rise until the ramp side took
+* the tail back, which squeezes the tail against VDD at ss_cold. The clamp passes the VIN side's current
+* into the diode once load_input is a threshold above load_ramp, and it is off at the trip point.
+xclamp load_input load_input load_ramp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ small, its gate is on load_input
 
 * second stage and output
 xstage2 stage2 load_input VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ lvt, trips near 0.38 V at ff_hot and 0.54 V at ss_cold, small gate on load_input

@@ -10,7 +10,10 @@ Each entry is a failure met while building the converter, with its cause and the
 - **The OTRIM deck's fine sweep never ran.** The bounds of the fine sweep were vectors of the coarse sweep's plot, which `destroy all` removed first. They are now shell variables.
 - **The pair deck failed in 17 of 30 samples.** The fine window reached only 0.2 mV above the coarse crossing, and the coarse crossing is interpolated on a 1 mV grid. The window is now +/-1.2 mV.
 - **The offset-share deck took 12 minutes.** `alterparam` with `reset` reads the circuit in again and dropped the held IREF, so every DC point fell back to gmin stepping. The gate sources are now changed with `alter`, and the deck takes 1.5 minutes.
-- **The comparator loads the ramp unevenly at ff_hot.** Below the crossing it takes 185 fF at ff_hot against 37 fF at ss_cold and 66 fF at tt (comp_delay at each corner), so the ramp runs slow early and the needed GTRIM moves by half a code with the slope's definition. The gain trim absorbs it, and every corner's needed code stays 4.3 or more from either end on the extracted core.
+- **The comparator loaded its ramp with 185 fF at ff_hot** between 0.05 and 0.25 V of ramp, against 66 fF at tt and 37 fF at ss_cold. We first put it down to tail current moving to the VIN side, which was wrong: at RAMP = 0 the ramp side carried 4.21 of 4.43 uA. The 4/8 NMOS load diode sat at 0.77 V, so the ramp-side lvt cascode (gate on RAMP) had 83 mV and the ramp-side pair device 22 mV of Vsd. Both were in triode, and the tail rose to 0.88 V, so the pair's channel charge rode on the ramp. The +80 mV edge of one trim-bench sample at ff_hot landed at 904.7 ns. The load is now two 4/6 fingers (0.66 V at ff_hot with RAMP = 0) and the cascodes are two 4/1 fingers in the tail's VDD well, whose body effect gives them room above the load. The pair then keeps 0.10 V of Vsd and the ramp load below the crossing is 57, 47 and 70 fF at tt, ss_cold and ff_hot (comp_delay).
+- **An lvt load kept the cascode in saturation but cost offset and delay.** With RAMP at 0 V the ramp-side cascode can only stay saturated if the load diode sits below about 0.50 V at ff_hot, which is the cascode's own threshold with its body effect. An lvt 16/4 load (0.46 V) does that, but the lvt Vth coefficient is 1.6 times the standard one and the load ran in weak inversion (gm over that of the pair 1.2), so its share of the offset was 1.16 mV (one comparator 1.39 mV), and its drain on load_input took the delay to 62 ns at ff_hot. Standard loads of 4 um fingers trade the same way: 8/4 gives 47 ns but 0.90 mV of load share, 8/8 gives 0.45 mV but 68 to 70 ns. 8/6 is the one that meets 1.0 mV and 60 ns, and with it the cascode is still in triode at RAMP = 0 at ff_hot (66 mV against a Vdsat of 223 mV at the operating point).
+- **A wide cascode in the pair's well put its own channel on the ramp.** A 16/1 cascode with its well on the tail left the pair 0.15 V of Vsd but sat in triode at RAMP = 0, and the ramp load at ff_hot was 126 fF. In the VDD well the cascode's threshold is higher and its triode channel is shorter, which is why 8/1 in the VDD well was kept.
+- **The tail fell from 4.41 to 3.50 uA past the crossing at ss_cold.** With the ramp above VIN the copy had nothing to sink, so load_input and the VIN side rose until the ramp side took the tail back, with the tail node at 1.55 V against 1.62 V of supply. An lvt clamp (xclamp) from load_input into the load diode now carries the VIN side's current past the crossing. comp_delay reads the tail from a copy of the tail device whose drain follows the tail net, and the ratio after to before is 0.995, 0.967 and 0.996 at tt, ss_cold and ff_hot. The tail now stays at VIN plus the pair's Vsg past the crossing, so a tripped comparator loads its ramp with 129 to 193 fF from then on (ramp_load_above_ff), where it used to take nothing. That charge comes after the comparator's own edge and does not reach the conversion.
 - **Delay of 72 ns at tt.** With the ramp far below VIN, the off side's diode load carried almost no current and sat about 0.3 V low, so it had to be recharged through about 150 fF at the crossing. A 0.25 uA floor current into each load (xmpfa, xmpfb) took the delay to 69 ns.
 - **Delay of 69 ns, mostly dynamic offset.** 33 kohm of source degeneration turned the ramp's displacement current into offset and cut gm. 15 kohm gave 63.6 ns at tt and 68.6 ns at ss_cold.
 - **A 3 uA tail made the delay worse (81 to 89 ns).** The half-width second-stage copy it needed left a systematic imbalance at the second-stage node. The copies went back to 1:1 with a 2 uA tail.
@@ -135,5 +138,4 @@ and stays between 4.0 and 5.4 ns there, with at least 3.08 ns of margin.
 
 ## Open
 
-- **The comparator loads the ramp heavily near ground at ff_hot.** Below about 0.15 V of ramp the ramp side's lvt cascode has no room above the NMOS diode, so the tail current moves to the VIN side and the ramp-side pair device sits in triode with its channel charge on the ramp. Between 0.05 and 0.25 V of ramp the comparator takes 185 fF at ff_hot against 66 fF at tt (comp_delay), and the trim at 27 C does not see the hot part of it. The held LSB at ff_hot is 4.83 mV and the last edge at +80 mV is 896.8 ns (convert at ff_hot, CI run at f956399), both inside their limits but with little room. Over the trim bench's 10 samples at ff_hot the +80 mV edge lies between 891.3 and 904.7 ns, so one sample is past 900 ns. A cascode bias that keeps the ramp side conducting down to 0 V would remove it.
 - **The window synchroniser's MTBF at ss_cold is about two hours.** The kit flop's latches regenerate slowly at ss, -40 C and 1.62 V, where their hvt PMOS devices sit near threshold at the balance point (about 0.67 V). `signoff sim signoff/eadc.toml sync_resolution --corner ss_cold,tt` starts each latch of a C-extracted dfrtp_1 and of the window gate's dlclkp_1 at its balance point and fits the growth of a 0.1 uV imbalance: tau is 2.63 ns (master), 3.56 ns (slave) and 2.26 ns (gate latch) at ss_cold, each exponential over 2.3 to 2.4 decades, against 77, 84 and 62 ps at tt. The plan assumed 0.25 to 0.33 ns. window_sync[0] is still undecided at window_sync[1]'s sample for offsets within 2.5e-14 s of its balance point (bisected to 2.9e-15 s and carried on with the slave's tau), and a failure of the closing edge needs window_sync[1] undecided as well when the gate's latch closes, which gives 7.0e3 s at FC = 200 MHz and one window closing per 2 us. The simpler one-flop formula exp(t_r / tau) / (T0 fc fd) with the resolution time of both stages gives 0.6 s. With tau near the FC period a further dfrtp_1 stage gains a factor of about 3 in the one-flop formula and about 7e4 in the deck's chain estimate (some 16 years, not run), so the better fix is a faster latch: a synchroniser flop of our own with standard-threshold devices in the core, or a flop of another library of the kit. A failure can corrupt the count of one conversion.
