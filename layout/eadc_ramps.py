@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 # MIM unit side in um, the w and l of every unit in spice/eadc_ramps.sp
-UNIT = 14.82
+UNIT = 14.94
 
 GRID = 0.005
 

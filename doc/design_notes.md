@@ -28,16 +28,16 @@ Each group's share is the shift of the trip point per volt of gate offset on one
 
 | Group | Devices | Sigma (mV) | Trip shift per gate volt | Share (mV) |
 |---|---|---|---|---|
-| pair | input pair, 120/1 | 0.756 | +0.996 | 0.753 |
-| cascode | lvt drain cascodes, 2/1 | 13.89 | +0.0043 | 0.059 |
-| load | load mirror, 4/8 | 0.839 | +0.628 | 0.527 |
-| stage2 | second-stage lvt NMOS, 1/0.5 | 7.716 | -0.0006 | 0.004 |
-| stage2_load | second-stage load unit, 4/2 | 2.070 | 0.0000 | 0.000 |
-| tail | 32 units of 4/2 | 0.366 | +0.0040 | 0.001 |
+| pair | input pair, 120/1 | 0.756 | +0.992 | 0.750 |
+| cascode | lvt drain cascodes, 8/1 | 6.945 | +0.0041 | 0.028 |
+| load | load mirror, 8/6 | 0.685 | +0.924 | 0.633 |
+| stage2 | second-stage lvt NMOS, 1/0.5 | 7.716 | -0.0039 | 0.030 |
+| stage2_load | second-stage load unit, 4/2 | 2.070 | -0.0039 | 0.008 |
+| tail | 32 units of 4/2 | 0.366 | +0.0002 | 0.000 |
 | trim_units | bit 5 against bits 0 to 4 at code 0, 32 of 1/4 | 0.732 | -0.080 | 0.059 |
-| trim_bias | trim reference mirror, 4/4 | 1.187 | +0.0040 | 0.005 |
-| one comparator | root sum of squares | | | 0.92 |
-| two comparators | | | | 1.31 |
+| trim_bias | trim reference mirror, 4/4 | 1.187 | +0.0002 | 0.000 |
+| one comparator | root sum of squares | | | 0.98 |
+| two comparators | | | | 1.39 |
 
 The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch samples (`signoff sim signoff/eadc.toml comp_pair --corner tt --samples 30`), two comparators driven by one ramp with both inputs at 0.3 V differ by 1.30 mV sigma in edge time (2.60 ns at 0.5 V/us) and by 1.28 mV in their DC trip points, so delay mismatch adds almost nothing. Each comparator's own trip point has 0.81 to 0.91 mV sigma.
 
@@ -45,6 +45,7 @@ The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch sa
 
 - **Ramp node 3 % large.** The 15 um MIM units were sized before the drawn wiring (145 fF on each ramp) and the comparator's load below its crossing (66 fF at tt) were known, so the extracted node was 2.06 pF. Units of 14.75 um gave 1.997 pF (an AC deck on the extracted core at tt, cross-checked by the ramp deck's 0.5046 V/us at GTRIM 7), and the crossings below moved them to 14.82 um.
 - **The schematic core needs GTRIM 1.96 at ff_hot.** Without the wiring its node is 1.86 pF, 7 % fast, which breaks the 2.5-code margin. Ideal capacitors cannot go into eadc_ramps, because LVS refuses them, so every bench of the converter runs the extracted core.
+- **The gain code at the trim condition sat 2.07 codes from the end at ff.** The margin rows were judged at each corner's own supply and temperature, but the trim runs at 27 C and 1.8 V, where ff needs the lowest code, and it picked GTRIM 2 in every trim-bench sample. The ramp deck now also prints the code that puts +75 mV at 150 ns of time difference (gtrim_trim_needed), and a row holds it 2.5 codes from either end at the trim condition. With the comparator's new load the ramps need fewer codes at ff_hot, which left room above, so the MIM unit went from 14.82 to 14.94 um. `signoff sim signoff/eadc.toml ramps --corner tt,ss_cold,ff_hot` then gives the trim's code 6.53, 10.59 and 2.71 at 27 C and 1.8 V, and the slope's code 7.45, 11.25 and 3.72 at each corner's own supply and temperature. At the crossings of `signoff/blocks/eadc.toml` the slope's code lies between 3.38 and 11.53 and the trim's between 2.73 and 10.47.
 - **LVS refused the estimated wire loads** in eadc_mirror, eadc_tgate and eadc_ramps. They were removed, and the drawn wiring now stands in their place.
 - **DRC on the first drawing:** notches in li and met1 (li.3, m1.2), merged contacts (ct.1, ct.2), via4 spacing, Magic's tap distance (LU.3) and tap islands placed outside the wells. Each was fixed in layout/eadc_ramps.py.
 - **VDD shorted to IREF on the array's axis,** where two mirrored straps met. The strap was moved off the axis.
@@ -127,6 +128,9 @@ ss_cold itself).
 | release: release delay, ns, RC delay | 4.0 | 5.4 | 5.1 |
 | ramps: needed GTRIM, 14.75 um units | 4.11 | 11.85 | 2.47 |
 | ramps: needed GTRIM, 14.82 um units | 4.38 | 12.18 | 2.74 |
+| ramps: needed GTRIM, 14.82 um units, comparator load of two 4/6 fingers | 3.34 | 10.96 | 2.91 |
+| ramps: needed GTRIM, 14.94 um units | 3.80 | 11.53 | 3.38 |
+| ramps: GTRIM for the trim's target, 14.94 um units | 2.73 | 10.47 | 2.86 |
 
 Every block works at every crossing. The ramps missed the project's 2.5-code margin by 0.03 code
 with the passives low against ss transistors, while the high crossing kept 3.15 codes, so the MIM
@@ -135,6 +139,8 @@ at ss with the passives low (and at ss_cold with the kit cells C-extracted), abo
 budget allows. The RC delay that replaced it was run at the same crossings with
 `signoff sim signoff/blocks/eadc.toml release --corner ff_hot_low_supply,ff_hot_passives_high,ss_cold_passives_low`
 and stays between 4.0 and 5.4 ns there, with at least 3.08 ns of margin.
+With the comparator's lighter ramp load at ff_hot the passives-high crossing fell from 12.18 to 10.96
+codes, and the MIM unit then went to 14.94 um (see the ramps' notes above).
 
 ## Open
 
