@@ -17,8 +17,8 @@ xpair_input pair_input VIN tail tail sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad={
 * Gates on VIN, so the pair's drains follow the input and both pair devices keep Vsd = Vsg(pair) - Vsg(lvt)
 * at every input level. The ramp side's drain then holds still below the crossing, which keeps the
 * Miller part off the ramp load. The cascodes sit in the tail's VDD well, where the body effect lifts
-* their threshold to about 0.5 V at ff_hot, so with RAMP near 0 V their drains keep room above the
-* load diode and their channel charge stays off the ramp.
+* their threshold to about 0.5 V at ff_hot. That keeps the pair out of triode with RAMP at 0 V, though
+* the ramp-side cascode itself is in triode there at ff_hot.
 xcas_ramp load_ramp RAMP pair_ramp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad={1*4*0.29} as={2*4*0.29} pd={1*2*(4+0.29)} ps={2*2*(4+0.29)} $ two 4/1 fingers, 0.10 V left to the pair at ff_hot with RAMP = 0
 xcas_input load_input VIN pair_input VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad={1*4*0.29} as={2*4*0.29} pd={1*2*(4+0.29)} ps={2*2*(4+0.29)} $ matched to xcas_ramp
 

@@ -11,8 +11,8 @@ Each entry is a failure met while building the converter, with its cause and the
 - **The pair deck failed in 17 of 30 samples.** The fine window reached only 0.2 mV above the coarse crossing, and the coarse crossing is interpolated on a 1 mV grid. The window is now +/-1.2 mV.
 - **The offset-share deck took 12 minutes.** `alterparam` with `reset` reads the circuit in again and dropped the held IREF, so every DC point fell back to gmin stepping. The gate sources are now changed with `alter`, and the deck takes 1.5 minutes.
 - **The comparator loaded its ramp with 185 fF at ff_hot** between 0.05 and 0.25 V of ramp, against 66 fF at tt and 37 fF at ss_cold. We first put it down to tail current moving to the VIN side, which was wrong: at RAMP = 0 the ramp side carried 4.21 of 4.43 uA. The 4/8 NMOS load diode sat at 0.77 V, so the ramp-side lvt cascode (gate on RAMP) had 83 mV and the ramp-side pair device 22 mV of Vsd. Both were in triode, and the tail rose to 0.88 V, so the pair's channel charge rode on the ramp. The +80 mV edge of one trim-bench sample at ff_hot landed at 904.7 ns. The load is now two 4/6 fingers (0.66 V at ff_hot with RAMP = 0) and the cascodes are two 4/1 fingers in the tail's VDD well, whose body effect gives them room above the load. The pair then keeps 0.10 V of Vsd and the ramp load below the crossing is 57, 47 and 70 fF at tt, ss_cold and ff_hot (comp_delay).
-- **An lvt load kept the cascode in saturation but cost offset and delay.** With RAMP at 0 V the ramp-side cascode can only stay saturated if the load diode sits below about 0.50 V at ff_hot, which is the cascode's own threshold with its body effect. An lvt 16/4 load (0.46 V) does that, but the lvt Vth coefficient is 1.6 times the standard one and the load ran in weak inversion (gm over that of the pair 1.2), so its share of the offset was 1.16 mV (one comparator 1.39 mV), and its drain on load_input took the delay to 62 ns at ff_hot. Standard loads of 4 um fingers trade the same way: 8/4 gives 47 ns but 0.90 mV of load share, 8/8 gives 0.45 mV but 68 to 70 ns. 8/6 is the one that meets 1.0 mV and 60 ns, and with it the cascode is still in triode at RAMP = 0 at ff_hot (66 mV against a Vdsat of 223 mV at the operating point).
-- **A wide cascode in the pair's well put its own channel on the ramp.** A 16/1 cascode with its well on the tail left the pair 0.15 V of Vsd but sat in triode at RAMP = 0, and the ramp load at ff_hot was 126 fF. In the VDD well the cascode's threshold is higher and its triode channel is shorter, which is why 8/1 in the VDD well was kept.
+- **An lvt load kept the cascode in saturation but cost offset and delay.** With RAMP at 0 V the ramp-side cascode can only stay saturated if the load diode sits below about 0.50 V at ff_hot, which is the cascode's own threshold with its body effect. An lvt 16/4 load (0.46 V) does that, but the lvt Vth coefficient is 1.6 times the standard one and the load ran in weak inversion (gm over that of the pair 1.2), so its share of the offset was 1.16 mV (one comparator 1.39 mV), and the delay at ff_hot went to 61 to 62 ns. Standard loads of 4 um fingers trade the same way (comp_delay at tt and ff_hot, comp_share at tt): 8/4 gives 47 ns, 8/5 53 ns with one comparator at 1.06 mV, 8/6 58 ns and 0.98 mV, 8/8 68 to 70 ns. 8/6 was kept, and with it the ramp-side cascode is still in triode at RAMP = 0 at ff_hot (66 mV against a Vdsat of 223 mV at the operating point), while the pair has 0.10 V.
+- **A cascode in the pair's well put its own channel on the ramp.** With the 8/6 load and the cascodes' well on the tail, the ramp-side cascode sits deeper in triode at RAMP = 0, and the ramp load at ff_hot was 89 fF with 8/1 cascodes and 126 fF with 16/1, against 70 fF with 8/1 in the VDD well.
 - **The tail fell from 4.41 to 3.50 uA past the crossing at ss_cold.** With the ramp above VIN the copy had nothing to sink, so load_input and the VIN side rose until the ramp side took the tail back, with the tail node at 1.55 V against 1.62 V of supply. An lvt clamp (xclamp) from load_input into the load diode now carries the VIN side's current past the crossing. comp_delay reads the tail from a copy of the tail device whose drain follows the tail net, and the ratio after to before is 0.995, 0.967 and 0.996 at tt, ss_cold and ff_hot. The tail now stays at VIN plus the pair's Vsg past the crossing, so a tripped comparator loads its ramp with 129 to 193 fF from then on (ramp_load_above_ff), where it used to take nothing. That charge comes after the comparator's own edge and does not reach the conversion.
 - **Delay of 72 ns at tt.** With the ramp far below VIN, the off side's diode load carried almost no current and sat about 0.3 V low, so it had to be recharged through about 150 fF at the crossing. A 0.25 uA floor current into each load (xmpfa, xmpfb) took the delay to 69 ns.
 - **Delay of 69 ns, mostly dynamic offset.** 33 kohm of source degeneration turned the ramp's displacement current into offset and cut gm. 15 kohm gave 63.6 ns at tt and 68.6 ns at ss_cold.
@@ -39,7 +39,7 @@ Each group's share is the shift of the trip point per volt of gate offset on one
 | one comparator | root sum of squares | | | 0.98 |
 | two comparators | | | | 1.39 |
 
-The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch samples (`signoff sim signoff/eadc.toml comp_pair --corner tt --samples 30`), two comparators driven by one ramp with both inputs at 0.3 V differ by 1.30 mV sigma in edge time (2.60 ns at 0.5 V/us) and by 1.28 mV in their DC trip points, so delay mismatch adds almost nothing. Each comparator's own trip point has 0.81 to 0.91 mV sigma.
+The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch samples (`signoff sim signoff/eadc.toml comp_pair --corner tt,ss_cold,ff_hot --samples 30`), two comparators driven by one ramp with both inputs at 0.3 V differ by 1.40, 1.40 and 1.37 mV sigma in edge time at tt, ss_cold and ff_hot (2.81 ns at 0.5 V/us at tt) and by 1.39, 1.38 and 1.36 mV in their DC trip points, so delay mismatch adds almost nothing. Each comparator's own trip point has 0.90 to 1.00 mV sigma. The delay itself spreads with the samples (2.3 to 2.5 ns sigma), and the slowest of 30 reaches 61.0 ns at tt and 62.2 ns at ff_hot, past the 60 ns that comp_delay holds for the nominal device.
 
 ## Ramps and pulse former
 
@@ -119,8 +119,10 @@ ss_cold itself).
 | mirror_gain: IREF pin voltage, V | 0.34 | 0.70 | 0.18 |
 | tgate: on-resistance, kohm | 2.91 | 2.37 | 2.05 |
 | tgate: leakage, nA | 0.0043 | 0.0039 | 0.0003 |
-| comp_delay: delay, ns | 51.3 | 50.3 | 47.9 |
-| comp_delay: current, uA | 4.54 | 4.73 | 4.41 |
+| comp_delay: delay, ns | 59.0 | 57.8 | 54.3 |
+| comp_delay: current, uA | 4.56 | 4.73 | 4.38 |
+| comp_delay: ramp load below the crossing, fF | 74.9 | 69.3 | 47.1 |
+| comp_delay: tail after the crossing over before | 0.993 | 0.996 | 0.967 |
 | pulse_release: release to Q, ns | 0.17 | 0.13 | 0.28 |
 | release: margin after the clear, ns, eleven delay cells (kit cells as in the kit) | 4.94 | 3.37 | 7.62 |
 | release: release delay, ns, eleven delay cells | 5.8 | 4.0 | 9.3 |
