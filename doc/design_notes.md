@@ -10,7 +10,10 @@ Each entry is a failure met while building the converter, with its cause and the
 - **The OTRIM deck's fine sweep never ran.** The bounds of the fine sweep were vectors of the coarse sweep's plot, which `destroy all` removed first. They are now shell variables.
 - **The pair deck failed in 17 of 30 samples.** The fine window reached only 0.2 mV above the coarse crossing, and the coarse crossing is interpolated on a 1 mV grid. The window is now +/-1.2 mV.
 - **The offset-share deck took 12 minutes.** `alterparam` with `reset` reads the circuit in again and dropped the held IREF, so every DC point fell back to gmin stepping. The gate sources are now changed with `alter`, and the deck takes 1.5 minutes.
-- **The comparator loads the ramp unevenly at ff_hot.** Below the crossing it takes 185 fF at ff_hot against 37 fF at ss_cold and 66 fF at tt (comp_delay at each corner), so the ramp runs slow early and the needed GTRIM moves by half a code with the slope's definition. The gain trim absorbs it, and every corner's needed code stays 4.3 or more from either end on the extracted core.
+- **The comparator loaded its ramp with 185 fF at ff_hot** between 0.05 and 0.25 V of ramp, against 66 fF at tt and 37 fF at ss_cold. We first put it down to tail current moving to the VIN side, which was wrong: at RAMP = 0 the ramp side carried 4.21 of 4.43 uA. The 4/8 NMOS load diode sat at 0.77 V, so the ramp-side lvt cascode (gate on RAMP) had 83 mV and the ramp-side pair device 22 mV of Vsd. Both were in triode, and the tail rose to 0.88 V, so the pair's channel charge rode on the ramp. The +80 mV edge of one trim-bench sample at ff_hot landed at 904.7 ns. The load is now two 4/6 fingers (0.66 V at ff_hot with RAMP = 0) and the cascodes are two 4/1 fingers in the tail's VDD well, whose body effect gives them room above the load. The pair then keeps 0.10 V of Vsd and the ramp load below the crossing is 57, 47 and 70 fF at tt, ss_cold and ff_hot (comp_delay).
+- **An lvt load kept the cascode in saturation but cost offset and delay.** With RAMP at 0 V the ramp-side cascode can only stay saturated if the load diode sits below about 0.50 V at ff_hot, which is the cascode's own threshold with its body effect. An lvt 16/4 load (0.46 V) does that, but the lvt Vth coefficient is 1.6 times the standard one and the load ran in weak inversion (gm over that of the pair 1.2), so its share of the offset was 1.16 mV (one comparator 1.39 mV), and the delay at ff_hot went to 61 to 62 ns. Standard loads of 4 um fingers trade the same way (comp_delay at tt and ff_hot, comp_share at tt): 8/4 gives 47 ns, 8/5 53 ns with one comparator at 1.06 mV, 8/6 58 ns and 0.98 mV, 8/8 68 to 70 ns. 8/6 was kept, and with it the ramp-side cascode is still in triode at RAMP = 0 at ff_hot (66 mV against a Vdsat of 223 mV at the operating point), while the pair has 0.10 V.
+- **A cascode in the pair's well put its own channel on the ramp.** With the 8/6 load and the cascodes' well on the tail, the ramp-side cascode sits deeper in triode at RAMP = 0, and the ramp load at ff_hot was 89 fF with 8/1 cascodes and 126 fF with 16/1, against 70 fF with 8/1 in the VDD well.
+- **The tail fell from 4.41 to 3.50 uA past the crossing at ss_cold.** With the ramp above VIN the copy had nothing to sink, so load_input and the VIN side rose until the ramp side took the tail back, with the tail node at 1.55 V against 1.62 V of supply. An lvt clamp (xclamp) from load_input into the load diode now carries the VIN side's current past the crossing. comp_delay reads the tail from a copy of the tail device whose drain follows the tail net, and the ratio after to before is 0.995, 0.967 and 0.996 at tt, ss_cold and ff_hot. The tail now stays at VIN plus the pair's Vsg past the crossing, so a tripped comparator loads its ramp with 129 to 193 fF from then on (ramp_load_above_ff), where it used to take nothing. That charge comes after the comparator's own edge and does not reach the conversion.
 - **Delay of 72 ns at tt.** With the ramp far below VIN, the off side's diode load carried almost no current and sat about 0.3 V low, so it had to be recharged through about 150 fF at the crossing. A 0.25 uA floor current into each load (xmpfa, xmpfb) took the delay to 69 ns.
 - **Delay of 69 ns, mostly dynamic offset.** 33 kohm of source degeneration turned the ramp's displacement current into offset and cut gm. 15 kohm gave 63.6 ns at tt and 68.6 ns at ss_cold.
 - **A 3 uA tail made the delay worse (81 to 89 ns).** The half-width second-stage copy it needed left a systematic imbalance at the second-stage node. The copies went back to 1:1 with a 2 uA tail.
@@ -25,23 +28,24 @@ Each group's share is the shift of the trip point per volt of gate offset on one
 
 | Group | Devices | Sigma (mV) | Trip shift per gate volt | Share (mV) |
 |---|---|---|---|---|
-| pair | input pair, 120/1 | 0.756 | +0.996 | 0.753 |
-| cascode | lvt drain cascodes, 2/1 | 13.89 | +0.0043 | 0.059 |
-| load | load mirror, 4/8 | 0.839 | +0.628 | 0.527 |
-| stage2 | second-stage lvt NMOS, 1/0.5 | 7.716 | -0.0006 | 0.004 |
-| stage2_load | second-stage load unit, 4/2 | 2.070 | 0.0000 | 0.000 |
-| tail | 32 units of 4/2 | 0.366 | +0.0040 | 0.001 |
+| pair | input pair, 120/1 | 0.756 | +0.992 | 0.750 |
+| cascode | lvt drain cascodes, 8/1 | 6.945 | +0.0041 | 0.028 |
+| load | load mirror, 8/6 | 0.685 | +0.924 | 0.633 |
+| stage2 | second-stage lvt NMOS, 1/0.5 | 7.716 | -0.0039 | 0.030 |
+| stage2_load | second-stage load unit, 4/2 | 2.070 | -0.0039 | 0.008 |
+| tail | 32 units of 4/2 | 0.366 | +0.0002 | 0.000 |
 | trim_units | bit 5 against bits 0 to 4 at code 0, 32 of 1/4 | 0.732 | -0.080 | 0.059 |
-| trim_bias | trim reference mirror, 4/4 | 1.187 | +0.0040 | 0.005 |
-| one comparator | root sum of squares | | | 0.92 |
-| two comparators | | | | 1.31 |
+| trim_bias | trim reference mirror, 4/4 | 1.187 | +0.0002 | 0.000 |
+| one comparator | root sum of squares | | | 0.98 |
+| two comparators | | | | 1.39 |
 
-The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch samples (`signoff sim signoff/eadc.toml comp_pair --corner tt --samples 30`), two comparators driven by one ramp with both inputs at 0.3 V differ by 1.30 mV sigma in edge time (2.60 ns at 0.5 V/us) and by 1.28 mV in their DC trip points, so delay mismatch adds almost nothing. Each comparator's own trip point has 0.81 to 0.91 mV sigma.
+The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch samples (`signoff sim signoff/eadc.toml comp_pair --corner tt,ss_cold,ff_hot --samples 30`), two comparators driven by one ramp with both inputs at 0.3 V differ by 1.40, 1.40 and 1.37 mV sigma in edge time at tt, ss_cold and ff_hot (2.81 ns at 0.5 V/us at tt) and by 1.39, 1.38 and 1.36 mV in their DC trip points, so delay mismatch adds almost nothing. Each comparator's own trip point has 0.90 to 1.00 mV sigma. The delay itself spreads with the samples (2.3 to 2.5 ns sigma), and the slowest of 30 reaches 61.0 ns at tt and 62.2 ns at ff_hot, past the 60 ns that comp_delay holds for the nominal device.
 
 ## Ramps and pulse former
 
 - **Ramp node 3 % large.** The 15 um MIM units were sized before the drawn wiring (145 fF on each ramp) and the comparator's load below its crossing (66 fF at tt) were known, so the extracted node was 2.06 pF. Units of 14.75 um gave 1.997 pF (an AC deck on the extracted core at tt, cross-checked by the ramp deck's 0.5046 V/us at GTRIM 7), and the crossings below moved them to 14.82 um.
 - **The schematic core needs GTRIM 1.96 at ff_hot.** Without the wiring its node is 1.86 pF, 7 % fast, which breaks the 2.5-code margin. Ideal capacitors cannot go into eadc_ramps, because LVS refuses them, so every bench of the converter runs the extracted core.
+- **The gain code at the trim condition sat 2.07 codes from the end at ff.** The margin rows were judged at each corner's own supply and temperature, but the trim runs at 27 C and 1.8 V, where ff needs the lowest code, and it picked GTRIM 2 in every trim-bench sample. The ramp deck now also prints the code that puts +75 mV at 150 ns of time difference (gtrim_trim_needed), and a row holds it 2.5 codes from either end at the trim condition. With the comparator's new load the ramps need fewer codes at ff_hot, which left room above, so the MIM unit went from 14.82 to 14.94 um. `signoff sim signoff/eadc.toml ramps --corner tt,ss_cold,ff_hot` then gives the trim's code 6.53, 10.59 and 2.71 at 27 C and 1.8 V, and the slope's code 7.45, 11.25 and 3.72 at each corner's own supply and temperature. At the crossings of `signoff/blocks/eadc.toml` the slope's code lies between 3.38 and 11.53 and the trim's between 2.73 and 10.47.
 - **LVS refused the estimated wire loads** in eadc_mirror, eadc_tgate and eadc_ramps. They were removed, and the drawn wiring now stands in their place.
 - **DRC on the first drawing:** notches in li and met1 (li.3, m1.2), merged contacts (ct.1, ct.2), via4 spacing, Magic's tap distance (LU.3) and tap islands placed outside the wells. Each was fixed in layout/eadc_ramps.py.
 - **VDD shorted to IREF on the array's axis,** where two mirrored straps met. The strap was moved off the axis.
@@ -117,8 +121,10 @@ ss_cold itself).
 | mirror_gain: IREF pin voltage, V | 0.34 | 0.70 | 0.18 |
 | tgate: on-resistance, kohm | 2.91 | 2.37 | 2.05 |
 | tgate: leakage, nA | 0.0043 | 0.0039 | 0.0003 |
-| comp_delay: delay, ns | 51.3 | 50.3 | 47.9 |
-| comp_delay: current, uA | 4.54 | 4.73 | 4.41 |
+| comp_delay: delay, ns | 59.0 | 57.8 | 54.3 |
+| comp_delay: current, uA | 4.56 | 4.73 | 4.38 |
+| comp_delay: ramp load below the crossing, fF | 74.9 | 69.3 | 47.1 |
+| comp_delay: tail after the crossing over before | 0.993 | 0.996 | 0.967 |
 | pulse_release: release to Q, ns | 0.17 | 0.13 | 0.28 |
 | release: margin after the clear, ns, eleven delay cells (kit cells as in the kit) | 4.94 | 3.37 | 7.62 |
 | release: release delay, ns, eleven delay cells | 5.8 | 4.0 | 9.3 |
@@ -126,6 +132,9 @@ ss_cold itself).
 | release: release delay, ns, RC delay | 4.0 | 5.4 | 5.1 |
 | ramps: needed GTRIM, 14.75 um units | 4.11 | 11.85 | 2.47 |
 | ramps: needed GTRIM, 14.82 um units | 4.38 | 12.18 | 2.74 |
+| ramps: needed GTRIM, 14.82 um units, comparator load of two 4/6 fingers | 3.34 | 10.96 | 2.91 |
+| ramps: needed GTRIM, 14.94 um units | 3.80 | 11.53 | 3.38 |
+| ramps: GTRIM for the trim's target, 14.94 um units | 2.73 | 10.47 | 2.86 |
 
 Every block works at every crossing. The ramps missed the project's 2.5-code margin by 0.03 code
 with the passives low against ss transistors, while the high crossing kept 3.15 codes, so the MIM
@@ -134,7 +143,11 @@ at ss with the passives low (and at ss_cold with the kit cells C-extracted), abo
 budget allows. The RC delay that replaced it was run at the same crossings with
 `signoff sim signoff/blocks/eadc.toml release --corner ff_hot_low_supply,ff_hot_passives_high,ss_cold_passives_low`
 and stays between 4.0 and 5.4 ns there, with at least 3.08 ns of margin.
+With the comparator's lighter ramp load at ff_hot the passives-high crossing fell from 12.18 to 10.96
+codes, and the MIM unit then went to 14.94 um (see the ramps' notes above).
 
 ## Open
 
-- **The comparator loads the ramp heavily near ground at ff_hot.** Below about 0.15 V of ramp the ramp side's lvt cascode has no room above the NMOS diode, so the tail current moves to the VIN side and the ramp-side pair device sits in triode with its channel charge on the ramp. Between 0.05 and 0.25 V of ramp the comparator takes 185 fF at ff_hot against 66 fF at tt (comp_delay), and the trim at 27 C does not see the hot part of it. The held LSB at ff_hot is 4.83 mV and the last edge at +80 mV is 896.8 ns (convert at ff_hot, CI run at f956399), both inside their limits but with little room. Over the trim bench's 10 samples at ff_hot the +80 mV edge lies between 891.3 and 904.7 ns, so one sample is past 900 ns. A cascode bias that keeps the ramp side conducting down to 0 V would remove it.
+
+- **The ramp-side cascode is still in triode with RAMP at 0 V at ff_hot.** It keeps 66 mV of Vsd against a Vdsat of 223 mV, because it saturates only with the load diode below about 0.50 V there and the 8/6 load sits at 0.66 V. Three ways were tried (an lvt 16/4 load, standard loads from 8/4 to 8/8, the cascodes in the pair's well), and each that saturates it misses either the 1.0 mV offset budget of one comparator or the 60 ns delay (see Comparator above). The pair itself keeps 0.10 V, so the ramp load below the crossing is 70 fF at ff_hot, inside its 80 fF row. A load that sits lower without more gm, for example a larger pair that leaves room in the offset budget for a wider load, has not been tried.
+- **The slowest comparator of 30 mismatch samples takes 61.0 ns at tt and 62.2 ns at ff_hot** (`signoff sim signoff/eadc.toml comp_pair --corner tt,ff_hot --samples 30`), against 56.7 and 57.9 ns for the nominal device in comp_delay, whose row is at most 60 ns. The converter's rows see it through the trim bench's last edges, which stay at most 873.5 ns over its samples.
