@@ -6,8 +6,7 @@ import statistics
 import sys
 from pathlib import Path
 
-# The production trim's budget of conversions
-TRIM_CONVERSIONS = 24
+from .trim import CONVERSION_BUDGET
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 COLUMNS = [("offset_untrimmed_mv", "untrimmed offset, mV", "{:+.2f}"),
            ("offset_trimmed_mv", "trimmed offset, mV", "{:+.3f}"),
@@ -36,8 +35,8 @@ def read_sample(folder):
     missing = [name for name, _, _ in COLUMNS if name not in figures]
     if missing:
         return figures, f"no {', '.join(missing)}"
-    if figures["trim_conversions"] > TRIM_CONVERSIONS:
-        return figures, f"trim took more than {TRIM_CONVERSIONS} conversions"
+    if figures["trim_conversions"] > CONVERSION_BUDGET:
+        return figures, f"trim took more than {CONVERSION_BUDGET} conversions"
     return figures, ""
 
 
