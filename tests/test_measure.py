@@ -36,6 +36,21 @@ def test_edge_of_known_ramp():
     assert measure.first_crossing(time, output, VDD / 2, trip + 1e-9, 1e-6) is None
 
 
+def test_value_between_and_at_samples():
+    time = np.array([0.0, 1e-9, 3e-9, 4e-9])
+    level = np.array([0.0, 1.8, 0.6, 0.6])
+    assert measure.value_at(time, level, 0.5e-9) == pytest.approx(0.9)
+    assert measure.value_at(time, level, 2.5e-9) == pytest.approx(0.9)
+    assert measure.value_at(time, level, 1e-9) == pytest.approx(1.8)
+    assert measure.value_at(time, level, 0.0) == 0.0 and measure.value_at(time, level, 4e-9) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("when", [-1e-12, 4.001e-9, 1.0])
+def test_value_outside_the_samples_fails(when):
+    with pytest.raises(ValueError):
+        measure.value_at([0.0, 1e-9, 3e-9, 4e-9], [0.0, 1.8, 0.6, 0.6], when)
+
+
 @pytest.mark.parametrize("time, value", [([], []), ([0.0, 1.0], [0.0]), ([0.0, 1.0], [0.0, float("nan")]),
                                          ([1.0, 0.0], [0.0, 1.0]), ("garbled", "input")])
 def test_garbled_waveform_fails(time, value):
@@ -119,7 +134,9 @@ def test_code_error_counts_steps_and_signs():
 
 
 def test_bits_most_significant_first():
-    assert measure.bits([1.8, 0.0, 0.0, 1.8], VDD) == "1001"
+    assert measure.bits([1.8, 1.8, 0.0, 1.8], VDD) == "1101"
+    assert measure.bits([1.8, 0.0, 1.8, 1.8], VDD) == "1011"
+    assert int(measure.bits([0.0, 1.8, 1.8, 1.8, 0.0, 0.05], VDD)[2:], 2) == 12
     with pytest.raises(ValueError):
         measure.bits([1.8, 0.9], VDD)
 

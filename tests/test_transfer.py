@@ -64,6 +64,9 @@ def test_wide_and_narrow_codes_in_both_orders():
 def test_worst_takes_the_larger_magnitude_either_way():
     assert transfer.worst({1.5: 0.1, 2.5: -0.3}) == (2.5, -0.3)
     assert transfer.worst({1.5: -0.1, 2.5: 0.3}) == (2.5, 0.3)
+    assert transfer.worst({1.5: -0.3, 2.5: 0.1}) == (1.5, -0.3)
+    assert transfer.worst({1.5: 0.3, 2.5: -0.1}) == (1.5, 0.3)
+    assert transfer.worst({-3.5: 0.05, 0.5: 0.4, 7.5: -0.2}) == (0.5, 0.4)
     with pytest.raises(ValueError):
         transfer.worst({})
 
