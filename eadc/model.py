@@ -397,6 +397,7 @@ def stimulus(plan, first_fs_s, lead_conversions=1):
 
 
 def model_deck(stop_s, fc_hz, fc_phase=0.0, pulses=True):
+    """The model deck, with FC shifted by fc_phase, a fraction of its period. d_osc takes the phase in degrees."""
     inputs = (["fref", "rstn"] + [f"gt{bit}" for bit in (3, 2, 1, 0)] + [f"ot{bit}" for bit in range(5, -1, -1)]
               + [f"vp{bit}" for bit in range(CODE_BITS - 1, -1, -1)] + [f"vm{bit}" for bit in range(CODE_BITS - 1, -1, -1)])
     model_inputs = [inputs[0], "fc", *inputs[1:]]
@@ -415,7 +416,7 @@ astimulus [{" ".join(inputs)}] stimulus
 .model stimulus d_source input_file="stimulus.txt"
 vfc_control fc_control 0 dc 0
 afc fc_control fc fc_clock
-.model fc_clock d_osc cntl_array=[-1 1] freq_array=[{fc_hz:.12g} {fc_hz:.12g}] duty_cycle=0.5 init_phase={fc_phase:.6g} rise_delay=1e-12 fall_delay=1e-12
+.model fc_clock d_osc cntl_array=[-1 1] freq_array=[{fc_hz:.12g} {fc_hz:.12g}] duty_cycle=0.5 init_phase={360 * (fc_phase % 1):.6g} rise_delay=1e-12 fall_delay=1e-12
 amodel [{" ".join(model_inputs)}] [{" ".join(OUTPUTS)}] model
 .model model d_cosim simulation="./eadc_model_cosim.so" delay={OUTPUT_DELAY_S:.6g} queue_size=4096{arguments}
 .control

@@ -149,6 +149,13 @@ $end
 """
 
 
+def test_fc_phase_reaches_the_oscillator_in_degrees():
+    # d_osc reads init_phase in degrees, so a quarter period is 90 and not 0.25
+    assert "init_phase=90 " in model.model_deck(1e-6, 200e6, fc_phase=0.25)
+    assert "init_phase=270 " in model.model_deck(1e-6, 200e6, fc_phase=1.75)
+    assert "init_phase=0 " in model.model_deck(1e-6, 200e6)
+
+
 def test_conversions_from_the_model_output():
     changes = model.read_vcd(VCD)
     plan = [(0.31, 0.3, 7, 0), (0.29, 0.3, 7, 0)]
