@@ -83,9 +83,9 @@ def test_budget_stops_before_the_conversion_past_it():
 
 
 def test_trim_past_its_budget_fails_without_a_25th_conversion():
-    # 2 mV per gain code moves the crossing by about 28 codes between the searches, so the second offset
-    # search walks far past the budget while staying inside the OTRIM range.
-    converter = Converter(-4.0, gain_at_7=0.86, offset_per_gtrim_mv=2.0)
+    # 2 mV per gain code moves the crossing from OTRIM 10 to -7 between the searches, so the second offset
+    # search walks past the budget inside the OTRIM range (it would take 44 conversions in all).
+    converter = Converter(4.0, gain_at_7=0.86, offset_per_gtrim_mv=2.0)
     with pytest.raises(trim.TrimFailed, match="more than its 24 conversions"):
         trim.run(converter)
     assert len(converter.conversions) == trim.CONVERSION_BUDGET
