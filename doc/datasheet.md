@@ -51,7 +51,18 @@ The word is therefore stable from 1.5 us to 3.5 us, and DV marks the middle of t
 
 ## Trim
 
-The trim codes are set by the production procedure at 27 C and 1.8 V and then held. OTRIM is found by a binary search on the sign word at zero input that takes the equal word (SIGN 11) as its target and settles in the middle of the codes that give it. GTRIM starts from a guide: four conversions at 57.5 mV give the mean magnitude, from which the code for 0.5 V/us is estimated. Codes around the guide are then weighed by the fraction of four conversions at +75 mV (four FC phases) that read +15, and the code nearer one half is kept, a tie going to the code nearer the guide. The offset search then starts again from its first result and checks its neighbours, because the gain code moves the offset. A code that ends at either end of its range fails the trim. The procedure takes at most 24 conversions (16 to 21 over the samples of the CI run).
+The trim codes are set by the production procedure at 27 C and 1.8 V and then held. The procedure counts its conversions against a budget of 24, and a trim that would need a 25th fails before starting it.
+
+OTRIM is first found at GTRIM 7 by bisection of the whole range on the sign word at zero input. The first code that reads equal (SIGN 11) is kept, and where none does, the highest code that reads below. GTRIM starts from a guide at +57.5 mV, an input that never saturates over the corners: two conversions, and up to two more while the code that they point to is still more than 2.5 codes uncertain. Codes are then weighed at +75 mV, one conversion per FC phase, and the first code that reads both +15 and a lower magnitude is kept, because its time difference at 75 mV then lies within half an FC period of 30 periods (1.7 % of the LSB). A code that reads only +15 is slow, so the search moves to higher codes, as far as the guide and the magnitudes read so far point, and the other way for a code that never reads +15. Where two neighbouring codes read +15 at every phase and at none, the one nearer that estimate is kept.
+
+The gain code moves the offset a little, so OTRIM is found again at the new GTRIM by a walk from its first result. The start code is read, and the walk moves one code at a time the way that reading points until a code reads the other way or equal. That code is read again, and a third time when the two readings disagree, and it is kept when the median of its readings confirms the change. Otherwise the walk goes on. A code at either end of its range fails the trim.
+
+| Step | Input | Conversions |
+|---|---|---|
+| OTRIM bisection at GTRIM 7 | 0 mV | 6, fewer on an equal word |
+| Guide at GTRIM 7 | +57.5 mV | 2 to 4 |
+| GTRIM weighing, each code | +75 mV | 2 to 4 |
+| OTRIM walk at the new GTRIM, final code read again | 0 mV | 3 or more |
 
 | Code | Effect |
 |---|---|
@@ -96,7 +107,7 @@ The real-number model of the core (rtl/eadc_model.sv) runs around the real eadc_
 
 The +0 and -0 codes are 0.76 to 1.23 LSB wide, as the half-period shift of the count threshold intends, and they set the DNL. Every other code lies within 0.025 LSB of the mean width at each phase, about the sweep's 0.1 mV step. The model's pulse time difference lies within 0.55 ns of the transistor core's at tt (0.27 mV), from the agree bench at GTRIM 7 and OTRIM 0.
 
-The figures come from the CI run at commit 46c3774 (model and agree benches). The gain code taken is the one whose slope is nearest 0.5 V/us (GTRIM 7, 10 and 5 at tt, ss_cold and ff_hot). doc/model_trim.md records the production trim run on the model over 10 mismatch samples at tt (`make model-trim`): the trimmed offset lies between +0.03 and +0.34 mV, the worst DNL is 0.249 LSB with no missing code, and one sample (untrimmed at -2.5 mV) took 28 conversions, past the 24 that the production trim is budgeted.
+The figures come from the CI run at commit 46c3774 (model and agree benches). The gain code taken is the one whose slope is nearest 0.5 V/us (GTRIM 7, 10 and 5 at tt, ss_cold and ff_hot). doc/model_trim.md records the production trim run on the model over 10 mismatch samples at tt (`make model-trim`): the trim takes 13 to 20 conversions of its 24, the trimmed offset lies between -0.25 and +0.25 mV, and the worst DNL is 0.246 LSB with no missing code.
 
 ## Window synchroniser
 

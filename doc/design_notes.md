@@ -86,6 +86,13 @@ The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch sa
 
 - **CI went to about 212 CPU-minutes with the model, the agree bench and the routed supply bench.** The comparator's trim deck (comp_otrim), with its planted fault, took 29 CPU-minutes. Its fine sweep of each OTRIM code now starts 0.3 mV below the coarse crossing instead of 0.8 mV, and `signoff sim` of both versions at the three corners and both temperatures gave the same step, range, monotonicity and offset figures, in 428 against 903 s of wall time. The CI run at 46c3774 then missed the planted DAC fault: with bit 5 steered the wrong way the trip jumps by some 16 mV at one code, the sweep fell back to 0.5 mV steps, and a crossing taken from that grid can lie more than 0.15 mV below the trip, so the short fine sweep found none and the run gave no value. A 0.5 mV sweep is now taken again in 0.1 mV steps around its crossing; the faulted copy then reads one non-monotonic step, and the nominal figures moved by at most 0.01 mV (range -8.087 against -8.077 mV at tt, -40 C). The model bench measures the ramp slope at GTRIM 0, 5, 10 and 15 and at the nominal code, and takes the others as linear between them (within 1 % of the 16 measured slopes at tt), which took its block deck from about 17.7 to 8.1 us of simulated time. The flow runs once, in `make routed`, and the flow bench judges that run.
 
+- **The trim on the model saw one FC phase only.** d_osc takes its initial phase in degrees, and the model's converter passed the quarter-period steps as 0.25, 0.5 and 0.75, so every conversion of a trim on the model started FC at the same phase. The code-15 fraction could then read only 0 or 1, four guide readings said no more than one, and the gain search always had to weigh the codes on both sides of the transition. The deck now writes 360 times the phase.
+
+## Production trim
+
+- **The trim went past its budget of 24 conversions.** The budget was stated but never counted, and the model trim took 28 conversions in one sample of ten and exactly 24 in six. Even without the FC phase fault above, the sequence needed about 21 (bisection 6, guide 4, two gain codes of 4, second offset search 3), and a guide that missed by a code added a third gain code. Every conversion of the procedure now goes through a counter that fails the trim before starting the 25th (CONVERSION_BUDGET in eadc/trim.py). The sequence was shortened to fit, so that the final OTRIM code can also be read twice. The guide takes two conversions and two more only while the code stays more than 2.5 codes uncertain, the gain search keeps the first code that reads both +15 and a lower magnitude and stops weighing it there, and the second offset search walks one way from its start. On the tests' behavioural converter (1000 seeded parts, no noise) the old sequence took 16 to 25 conversions (two parts past 24) and the new one takes 13 to 22. The model trim's 10 samples at tt now take 13 to 20 (doc/model_trim.md).
+- **A single noisy reading could settle the offset search.** Every code was read once, and with 1 mV rms of decision noise the behavioural converter's worst trimmed offset reached 2.18 mV with no error raised. The code at which the second offset search's walk turns is now read again, and a third time when the two readings disagree, and the walk goes on if their median does not confirm the turn. Over 1000 seeded parts with 0.2, 0.5 and 1 mV rms (tests/test_trim.py) the worst trimmed offset is 0.86, 1.75 and 2.57 mV, and 2, 27 and 74 parts fail their trim on the budget. The 1 mV case still misses the specification's 2 mV, because a misled bisection and one wrong reading of the walk's start code can send the walk away from the crossing, and it stays listed as a miss. Keeping the lower code of a confirmed turn (read once) instead of the turning code gave 0.42 against 0.49 mV rms at 0.5 mV of noise over 2000 such parts, but that code would not be read twice.
+
 ## Supply bench
 
 The supply bench runs the whole macro with the logic as C-extracted kit cells. Almost all of its time goes to FC: with FC running a 100 ns stretch takes about 880 time points, against 5 with FC stopped. At signoff's options and with FC free-running it would cost several hundred CPU-minutes, so it uses three levers, each kept only with a recorded comparison. reltol is 1e-3. FC is a DC level in the low halves, where the FC gate is shut, and in the first 400 ns of each high half, before any pulse edge of the bench's codes can open the window (the first comes about 530 ns after FS rises, and the bench stops if a window opens less than 50 ns after FC starts). The charge that FC draws in those stretches is measured once (a low half held in reset, and the first 400 ns of a high half with FC running against stopped) and added to every conversion. `signoff sim signoff/eadc.toml supply_check --corner tt` converts +2.5 and -7.5 mV three ways:
