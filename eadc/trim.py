@@ -101,23 +101,29 @@ def search_offset(converter, gtrim):
 
 
 def recheck_offset(converter, gtrim, start):
-    """OTRIM again after the gain code has moved the offset. The start code is read, and the walk goes to
-    the side that its reading points to, one code at a time, until a code reads the other way or equal.
-    That code is read again, and a third time when the two disagree. It is kept if the median of its
-    reads confirms the change, and otherwise the walk goes on, so a noisy read costs conversions rather
-    than offset. The code kept lies within a step of the crossing on the side the walk came from."""
+    """OTRIM again after the gain code has moved the offset. The start code is read, and the walk goes the
+    way that reading points, one code at a time, until the sign changes or a code reads equal. The code that
+    reads equal, or else the one of the last two that reads below, is read again, and a third time when the
+    two readings disagree. Where the median of its readings points the other way, the walk resumes from it,
+    so a wrong reading costs conversions rather than offset."""
     check_code("GTRIM", gtrim, GTRIM_RANGE)
     code = check_code("OTRIM", start, OTRIM_RANGE)
     side = read_side(converter, code, gtrim)
-    if side == 0:
-        side = confirm_side(converter, code, gtrim, side)
-        if side == 0:
-            return _settle(code)
     while True:
-        code = _inside(code - side)
-        reading = read_side(converter, code, gtrim)
-        if reading != side and confirm_side(converter, code, gtrim, reading) != side:
-            return _settle(code)
+        if side == 0:
+            found, expected = code, 0
+        else:
+            following = _inside(code - side)
+            reading = read_side(converter, following, gtrim)
+            if reading == side:
+                code = following
+                continue
+            found = following if reading == 0 else min(code, following)
+            expected = 0 if reading == 0 else -1
+        verdict = confirm_side(converter, found, gtrim, expected)
+        if verdict in (expected, 0):
+            return _settle(found)
+        code, side = found, verdict
 
 
 def confirm_side(converter, otrim, gtrim, first):

@@ -112,15 +112,13 @@ def test_offset_search_keeps_the_first_equal_code(offset_mv):
 
 
 @pytest.mark.parametrize("start, offset_mv", [(5, 2.2), (5, 1.1), (5, 3.0), (-3, -3.1), (0, 0.3), (0, -0.3)])
-def test_offset_recheck_walks_to_the_first_code_past_the_crossing(start, offset_mv):
+def test_offset_recheck_keeps_the_highest_code_below(start, offset_mv):
     converter = Converter(offset_mv)
     code = trim.recheck_offset(converter, 7, start)
-    if converter.residual_mv(start) > 0:
-        assert -STEP_MV < converter.residual_mv(code) <= 0 and code > start
-    else:
-        assert 0 <= converter.residual_mv(code) < STEP_MV and code < start
-    # the start, each code of the walk, and the kept code read a second time
-    assert len(converter.conversions) == 1 + abs(code - start) + 1
+    assert 0 <= converter.residual_mv(code) < STEP_MV
+    # the start, each code of the walk up to the change of sign, and the kept code a second time
+    walked = code + 1 - start if converter.residual_mv(start) > 0 else start - code
+    assert len(converter.conversions) == 1 + walked + 1
 
 
 @pytest.mark.parametrize("start, offset_mv", [(5, 2.2), (5, 1.1), (-3, -3.1)])
@@ -133,19 +131,19 @@ def test_offset_recheck_keeps_a_code_that_reads_equal(start, offset_mv):
 
 def test_offset_recheck_reads_the_kept_code_twice_when_both_agree():
     converter = Scripted({3: [-1], 4: [1]})
-    assert trim.recheck_offset(converter, 7, 3) == 4
-    assert converter.conversions == [3, 4, 4]
+    assert trim.recheck_offset(converter, 7, 3) == 3
+    assert converter.conversions == [3, 4, 3]
 
 
 def test_offset_recheck_takes_the_majority_of_three_reads():
-    # 4 reads above once and then below twice, so the walk goes on to 5
-    converter = Scripted({3: [-1], 4: [1, -1, -1], 5: [1]})
-    assert trim.recheck_offset(converter, 7, 3) == 5
-    assert converter.conversions == [3, 4, 4, 4, 5, 5]
-    # 4 reads above, below, above: two of three confirm it
-    converter = Scripted({3: [-1], 4: [1, -1, 1]})
-    assert trim.recheck_offset(converter, 7, 3) == 4
-    assert converter.conversions == [3, 4, 4, 4]
+    # 3 reads above twice after its first reading below, so the walk turns back to 2
+    converter = Scripted({3: [-1, 1, 1], 4: [1], 2: [-1]})
+    assert trim.recheck_offset(converter, 7, 3) == 2
+    assert converter.conversions == [3, 4, 3, 3, 2, 2]
+    # 3 reads below, above, below: two of three confirm it
+    converter = Scripted({3: [-1, 1, -1], 4: [1]})
+    assert trim.recheck_offset(converter, 7, 3) == 3
+    assert converter.conversions == [3, 4, 3, 3]
 
 
 def test_offset_recheck_from_a_start_that_reads_equal():
