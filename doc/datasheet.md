@@ -55,7 +55,7 @@ The trim codes are set by the production procedure at 27 C and 1.8 V and then he
 
 OTRIM is first found at GTRIM 7 by bisection of the whole range on the sign word at zero input. The first code that reads equal (SIGN 11) is kept, and where none does, the highest code that reads below. GTRIM starts from a guide at +57.5 mV, an input that never saturates over the corners: two conversions, and up to two more while the code that they point to is still more than 2.5 codes uncertain. Codes are then weighed at +75 mV, one conversion per FC phase, and the first code that reads both +15 and a lower magnitude is kept, because its time difference at 75 mV then lies within half an FC period of 30 periods (1.7 % of the LSB). A code that reads only +15 is slow, so the search moves to higher codes, as far as the guide and the magnitudes read so far point, and the other way for a code that never reads +15. Where two neighbouring codes read +15 at every phase and at none, the one nearer that estimate is kept.
 
-The gain code moves the offset a little, so OTRIM is found again at the new GTRIM by a walk from its first result. The start code is read, and the walk moves one code at a time the way that reading points until a code reads the other way or equal. That code is read again, and a third time when the two readings disagree, and it is kept when the median of its readings confirms the change. Otherwise the walk goes on. A code at either end of its range fails the trim.
+The gain code moves the offset a little, so OTRIM is found again at the new GTRIM by a walk from its first result. The start code is read, and the walk moves one code at a time the way that reading points until the sign changes or a code reads equal. The code that reads equal, or else the one of the last two that reads below, is read again, and a third time when the two readings disagree. It is kept when the median of its readings agrees, and otherwise the walk turns back from it. A code at either end of its range fails the trim.
 
 | Step | Input | Conversions |
 |---|---|---|
@@ -107,7 +107,7 @@ The real-number model of the core (rtl/eadc_model.sv) runs around the real eadc_
 
 The +0 and -0 codes are 0.76 to 1.23 LSB wide, as the half-period shift of the count threshold intends, and they set the DNL. Every other code lies within 0.025 LSB of the mean width at each phase, about the sweep's 0.1 mV step. The model's pulse time difference lies within 0.55 ns of the transistor core's at tt (0.27 mV), from the agree bench at GTRIM 7 and OTRIM 0.
 
-The figures come from the CI run at commit 46c3774 (model and agree benches). The gain code taken is the one whose slope is nearest 0.5 V/us (GTRIM 7, 10 and 5 at tt, ss_cold and ff_hot). doc/model_trim.md records the production trim run on the model over 10 mismatch samples at tt (`make model-trim`): the trim takes 13 to 20 conversions of its 24, the trimmed offset lies between -0.25 and +0.25 mV, and the worst DNL is 0.246 LSB with no missing code.
+The figures come from the CI run at commit 46c3774 (model and agree benches). The gain code taken is the one whose slope is nearest 0.5 V/us (GTRIM 7, 10 and 5 at tt, ss_cold and ff_hot). doc/model_trim.md records the production trim run on the model over 10 mismatch samples at tt (`make model-trim`): the trim takes 13 to 20 conversions of its 24, the trimmed offset lies between +0.06 and +0.32 mV, and the worst DNL is 0.247 LSB with no missing code.
 
 ## Window synchroniser
 
