@@ -90,8 +90,10 @@ The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch sa
 
 ## Production trim
 
-- **The trim went past its budget of 24 conversions.** The budget was stated but never counted, and the model trim took 28 conversions in one sample of ten and exactly 24 in six. Even without the FC phase fault above, the sequence needed about 21 (bisection 6, guide 4, two gain codes of 4, second offset search 3), and a guide that missed by a code added a third gain code. Every conversion of the procedure now goes through a counter that fails the trim before starting the 25th (CONVERSION_BUDGET in eadc/trim.py). The sequence was shortened to fit, so that the final OTRIM code can also be read twice. The guide takes two conversions and two more only while the code stays more than 2.5 codes uncertain, the gain search keeps the first code that reads both +15 and a lower magnitude and stops weighing it there, and the second offset search walks one way from its start. On the tests' behavioural converter (1000 seeded parts, no noise) the old sequence took 16 to 25 conversions (two parts past 24) and the new one takes 13 to 22. The model trim's 10 samples at tt now take 13 to 20 (doc/model_trim.md), and so do the trim bench's on transistors (`signoff sim signoff/eadc.toml trim --corner tt --samples 10`). The walk keeps the code at which it turns, which lies beyond the crossing when the walk goes up, so the trimmed offsets at tt moved from +0.02 to +0.27 mV in the CI run at 46c3774 to -0.62 to -0.05 mV in that run.
-- **A single noisy reading could settle the offset search.** Every code was read once, and with 1 mV rms of decision noise the behavioural converter's worst trimmed offset reached 2.18 mV with no error raised. The code at which the second offset search's walk turns is now read again, and a third time when the two readings disagree, and the walk goes on if their median does not confirm the turn. Over 1000 seeded parts with 0.2, 0.5 and 1 mV rms (tests/test_trim.py) the worst trimmed offset is 0.86, 1.75 and 2.57 mV, and 2, 27 and 74 parts fail their trim on the budget. The 1 mV case still misses the specification's 2 mV, because a misled bisection and one wrong reading of the walk's start code can send the walk away from the crossing, and it stays listed as a miss. Keeping the lower code of a confirmed turn (read once) instead of the turning code gave 0.42 against 0.49 mV rms at 0.5 mV of noise over 2000 such parts, but that code would not be read twice.
+- **The trim went past its budget of 24 conversions.** The budget was stated but never counted, and the model trim took 28 conversions in one sample of ten and exactly 24 in six. Even without the FC phase fault above, the sequence needed about 21 (bisection 6, guide 4, two gain codes of 4, second offset search 3), and a guide that missed by a code added a third gain code. Every conversion of the procedure now goes through a counter that fails the trim before starting the 25th (CONVERSION_BUDGET in eadc/trim.py). The sequence was shortened to fit, so that the final OTRIM code can also be read twice. The guide takes two conversions and two more only while the code stays more than 2.5 codes uncertain, the gain search keeps the first code that reads both +15 and a lower magnitude and stops weighing it there, and the second offset search walks one way from its start. On the tests' behavioural converter (1000 seeded parts, no noise) the old sequence took 16 to 25 conversions (two parts past 24) and the new one takes 13 to 22. The model trim's 10 samples at tt now take 13 to 20 (doc/model_trim.md), and the trim bench's 10 samples on transistors take 13 to 20, 15 to 22 and 15 to 21 at tt, ss_cold and ff_hot (`signoff sim signoff/eadc.toml trim --corner CORNER --samples 10 -j 2`), with trimmed offsets of +0.02 to +0.27, +0.05 to +0.30 and +0.10 to +0.36 mV.
+- **A single noisy reading could settle the offset search.** Every code was read once, and with 1 mV rms of decision noise the behavioural converter's worst trimmed offset reached 2.18 mV with no error raised. The code that the second offset search keeps is now read again, and a third time when the two readings disagree, and the walk turns back from it when the median of its readings puts it above the crossing. Over 1000 seeded parts with 0.2, 0.5 and 1 mV rms (tests/test_trim.py) the worst trimmed offset is 0.85, 1.75 and 2.57 mV, and 18, 50 and 77 parts fail their trim on the budget. The 1 mV case still misses the specification's 2 mV, because a misled bisection and one wrong reading of the walk's start code can send the walk away from the crossing, and it stays listed as a miss.
+- **The first cut of the shorter walk kept the code at which the sign changed.** That code was the one read twice, but it lies beyond the crossing whenever the walk goes up. The trim bench's offsets at tt moved from +0.02 to +0.27 mV (CI run at 46c3774) to -0.62 to -0.05 mV, and ss_cold sample 9 trimmed to -0.98 mV. In a replay of that sample on its own deck the offset at GTRIM 9 moved by 0.82 mV between OTRIM -1 and 0, against 0.19 to 0.34 mV for the neighbouring steps (two conversions at each code after the trim). The walk now keeps the code of the pair that reads below, as the bisection does, and reads that one twice.
+- **The first zero-input reading after the gain search is biased.** In the same sample the conversion at zero input right after the +75 mV weighing read dT of -1.81 ns at OTRIM -2, against -0.84 ns for the same code later, about 0.5 mV of input. The walk's start reading carries it. A settling conversion would cost one of the budget's conversions, and none is spent on it.
 
 ## Supply bench
 
