@@ -287,6 +287,26 @@ cwgatelatch gate_latch_clock 0 14f
 """
 
 
+def edge_chain(name, tag, title, falling):
+    """The opening flop's clock gate and port buffer, eadc_sync and the window gate, on a supply of their own."""
+    supply = f"{name}_supply"
+    return f"""* {title}
+v{name} {supply} 0 {{vdd}}
+x{name}clock fc {supply} 0 0 {supply} {supply} fc_run_{tag} {KIT}dlclkp_1
+x{name}open fc_run_{tag} {supply} 0 0 0 {supply} {supply} open_load_{tag} {KIT}dfrtn_1
+v{name}data data_{tag} 0 {step_pwl(f"t_{name}", falling, "{vdd}")}
+x{name}data data_{tag} 0 0 {supply} {supply} open_{tag} {KIT}inv_1
+x{name}port open_{tag} 0 0 {supply} {supply} d_{tag} {KIT}clkdlybuf4s15_1
+xsync{tag} {supply} 0 fc_run_{tag} d_{tag} clear q_{tag} eadc_sync
+x{name}input q_{tag} 0 0 {supply} {supply} gate_{tag} {KIT}clkdlybuf4s15_1
+x{name}gate fc_run_{tag} gate_{tag} 0 0 {supply} {supply} count_{tag} {KIT}dlclkp_1
+cwfcrun{tag} fc_run_{tag} 0 5f
+cwd{tag} d_{tag} 0 5.6f
+cwq{tag} q_{tag} 0 4.5f
+cwcount{tag} count_{tag} 0 14f
+"""
+
+
 def sync_deck(header, netlist):
     measured = MEASURED_EDGE_S
     return head("eadc_sync on FC_RUN, its D falling and rising through the logic's port buffer", header, netlist,
@@ -296,36 +316,8 @@ def sync_deck(header, netlist):
 vfc fc 0 pwl({clock_pwl(clock_edges(6), "{vdd}")})
 vclear clear 0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.25n 0)
 
-* Closing edge, window_open falling at the reset of the opening flop
-vclosing closing_supply 0 {{vdd}}
-xclosingclock fc closing_supply 0 0 closing_supply closing_supply fc_run_c {KIT}dlclkp_1
-xclosingopen fc_run_c closing_supply 0 0 0 closing_supply closing_supply open_load_c {KIT}dfrtn_1
-vclosingdata data_c 0 {step_pwl("t_closing", True, "{vdd}")}
-xclosingdata data_c 0 0 closing_supply closing_supply open_c {KIT}inv_1
-xclosingport open_c 0 0 closing_supply closing_supply d_c {KIT}clkdlybuf4s15_1
-xsyncc closing_supply 0 fc_run_c d_c clear q_c eadc_sync
-xclosinginput q_c 0 0 closing_supply closing_supply gate_c {KIT}clkdlybuf4s15_1
-xclosinggate fc_run_c gate_c 0 0 closing_supply closing_supply count_c {KIT}dlclkp_1
-cwfcrunc fc_run_c 0 5f
-cwdc d_c 0 5.6f
-cwqc q_c 0 4.5f
-cwcountc count_c 0 14f
-
-* Rising window_open, for the opening edge
-vrising rising_supply 0 {{vdd}}
-xrisingclock fc rising_supply 0 0 rising_supply rising_supply fc_run_r {KIT}dlclkp_1
-xrisingopen fc_run_r rising_supply 0 0 0 rising_supply rising_supply open_load_r {KIT}dfrtn_1
-vrisingdata data_r 0 {step_pwl("t_rising", False, "{vdd}")}
-xrisingdata data_r 0 0 rising_supply rising_supply open_r {KIT}inv_1
-xrisingport open_r 0 0 rising_supply rising_supply d_r {KIT}clkdlybuf4s15_1
-xsyncr rising_supply 0 fc_run_r d_r clear q_r eadc_sync
-xrisinginput q_r 0 0 rising_supply rising_supply gate_r {KIT}clkdlybuf4s15_1
-xrisinggate fc_run_r gate_r 0 0 rising_supply rising_supply count_r {KIT}dlclkp_1
-cwfcrunr fc_run_r 0 5f
-cwdr d_r 0 5.6f
-cwqr q_r 0 4.5f
-cwcountr count_r 0 14f
-
+{edge_chain("closing", "c", "Closing edge, window_open falling at the reset of the opening flop", True)}
+{edge_chain("rising", "r", "Rising window_open, for the opening edge", False)}
 .save fc_run_c d_c xsyncc.sync0 gate_c fc_run_r d_r xsyncr.sync0 gate_r
 .end
 """

@@ -109,6 +109,26 @@ The +0 and -0 codes are 0.76 to 1.23 LSB wide, as the half-period shift of the c
 
 The figures come from the CI run at commit 46c3774 (model and agree benches). The gain code taken is the one whose slope is nearest 0.5 V/us (GTRIM 7, 10 and 5 at tt, ss_cold and ff_hot). doc/model_trim.md records the production trim run on the model over 10 mismatch samples at tt (`make model-trim`): the trim takes 13 to 20 conversions of its 24, the trimmed offset lies between +0.06 and +0.32 mV, and the worst DNL is 0.247 LSB with no missing code.
 
+## IREF and FC
+
+The ramp slopes, and so the LSB, scale with IREF, while the trim is set at one value of it. After the trim IREF may therefore move only as far as the LSB and last-edge rows allow. The reference bench trims each corner's nominal device at 27 C and 1.8 V with 1 uA, holds the codes, and runs the convert series at the corner with IREF at 0.95 and 1.05 uA. Interpolated linearly between the two, IREF must stay within -2.7 % and +6.5 % of its value at trim, over supply and temperature, which covers the source's own accuracy and drift. At -5 % the LSB falls below 4.75 mV at every corner and the +80 mV edge comes 14 ns late at ff_hot.
+
+| IREF after trim | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.95 uA: LSB, last edge at +80 mV | 4.678 mV, 899.9 ns | 4.679 mV, 895.4 ns | 4.638 mV, 914.4 ns |
+| 1.05 uA: LSB, last edge at +80 mV | 5.173 mV, 815.9 ns | 5.172 mV, 812.0 ns | 5.127 mV, 829.7 ns |
+| IREF within | -3.5 % to +6.6 % | -3.5 % to +6.6 % | -2.7 % to +7.5 % |
+
+No word of either series was wrong. A missing IREF and a stopped FC give words with DV set that a controller must not take for a measurement:
+
+| Fault, input | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| IREF missing, -40 and +40 mV | SIGN 00, MAG 0 | SIGN 00, MAG 0 | SIGN 11, MAG 0 |
+| FC stopped (1 kHz), -40 mV | SIGN 10, MAG 0 | SIGN 10, MAG 0 | SIGN 10, MAG 0 |
+| FC stopped (1 kHz), +40 mV | SIGN 01, MAG 0 | SIGN 01, MAG 0 | SIGN 01, MAG 0 |
+
+The over-speed word at tt and ss_cold flags a missing IREF, but at ff_hot the word is that of zero error, and a stopped FC reads as an error of the right sign and magnitude 0. Both clocks and the reference must therefore be monitored outside the macro. The figures come from `signoff sim signoff/eadc.toml reference --corner tt,ss_cold,ff_hot` and `signoff sim signoff/eadc.toml fc_stopped --corner tt,ss_cold,ff_hot` at commit 8adc986, with the schematic comparators and the C-extracted ramp core.
+
 ## Window synchroniser
 
 The window opens on a falling FC edge through a flop in the logic, and both window edges then pass eadc_sync before the window gate's latch. eadc_sync is a hand-written cell beside the logic with two rising-edge flops and an asynchronous clear, built from lvt latches because the kit's flops regenerate with time constants of 2.6 to 3.6 ns at ss_cold. With FC at 200 MHz and one window a conversion, the MTBF at ss_cold is far above the 1e10 s that the project asks for. A failure can corrupt the count of one conversion.

@@ -160,3 +160,4 @@ codes, and the MIM unit then went to 14.94 um (see the ramps' notes above).
 
 - **The ramp-side cascode is still in triode with RAMP at 0 V at ff_hot.** It keeps 66 mV of Vsd against a Vdsat of 223 mV, because it saturates only with the load diode below about 0.50 V there and the 8/6 load sits at 0.66 V. Three ways were tried (an lvt 16/4 load, standard loads from 8/4 to 8/8, the cascodes in the pair's well), and each that saturates it misses either the 1.0 mV offset budget of one comparator or the 60 ns delay (see Comparator above). The pair itself keeps 0.10 V, so the ramp load below the crossing is 70 fF at ff_hot, inside its 80 fF row. A load that sits lower without more gm, for example a larger pair that leaves room in the offset budget for a wider load, has not been tried.
 - **The slowest comparator of 30 mismatch samples takes 61.0 ns at tt and 62.2 ns at ff_hot** (`signoff sim signoff/eadc.toml comp_pair --corner tt,ff_hot --samples 30`), against 56.7 and 57.9 ns for the nominal device in comp_delay, whose row is at most 60 ns. The converter's rows see it through the trim bench's last edges, which stay at most 873.5 ns over its samples.
+- **A missing IREF reads SIGN 11 and MAG 0 at ff_hot,** the word of zero error, where tt and ss_cold give the over-speed word (`signoff sim signoff/eadc.toml reference --corner tt,ss_cold,ff_hot`). The cause has not been traced. The datasheet asks for IREF and both clocks to be monitored outside the macro, and a detector of a missing reference that forces SIGN 00 belongs with the power-down switch at the IREF pin.
