@@ -301,13 +301,21 @@ def parameters_from(text, otrim_codes, gain_codes=GAIN_CODES):
         # Delay after the ramp line of the run at VREF reaches the input, at the three levels of the
         # nominal code. The comparator loads its ramp more as the ramp nears its input, so the slope
         # below 0.2 V moves with the input, and the delay takes up that change.
+        # The delay at VREF is the mid run's own, where both comparators trip together as they do near
+        # zero input, and the line gives only the change with level. The second comparator of the low
+        # and high runs is slower on the VINM side than on the VINP side (69.6 against 64.4 ns at tt),
+        # which the whole core does not show, and a line through all three points carried that into
+        # 1.7 ns of offset between the sides.
         points = []
         for name in ("low", "mid", "high"):
             vinp, vinm = (float(value) for value in re.search(rf"^input_{name} = (\S+) (\S+)", text, re.M).groups())
             vin = vinp if side == "p" else vinm
             crossing = (vin - number[f"pedestal_{side}_mid"]) / number[f"slope_{side}_mid"]
             points.append((vin, number[f"edge_{side}_{name}"] - crossing))
-        delays[side] = line_fit(points, pins.VREF)
+        if points[1][0] != pins.VREF:
+            raise ValueError("the mid run is not at VREF")
+        at_reference = points[1][1]
+        delays[side] = (at_reference, line_fit(points, pins.VREF)[1])
     trips = {code: number[f"trip_{otrim_tag(code)}"] for code in otrim_codes}
     if 0 not in trips:
         raise ValueError("OTRIM code 0 was not measured")
