@@ -92,7 +92,7 @@ The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch sa
 
 - **CI went to about 212 CPU-minutes with the model, the agree bench and the routed supply bench.** The comparator's trim deck (comp_otrim), with its planted fault, took 29 CPU-minutes. Its fine sweep of each OTRIM code now starts 0.3 mV below the coarse crossing instead of 0.8 mV, and `signoff sim` of both versions at the three corners and both temperatures gave the same step, range, monotonicity and offset figures, in 428 against 903 s of wall time. The CI run at 46c3774 then missed the planted DAC fault: with bit 5 steered the wrong way the trip jumps by some 16 mV at one code, the sweep fell back to 0.5 mV steps, and a crossing taken from that grid can lie more than 0.15 mV below the trip, so the short fine sweep found none and the run gave no value. A 0.5 mV sweep is now taken again in 0.1 mV steps around its crossing; the faulted copy then reads one non-monotonic step, and the nominal figures moved by at most 0.01 mV (range -8.087 against -8.077 mV at tt, -40 C). The model bench measures the ramp slope at GTRIM 0, 5, 10 and 15 and at the nominal code, and takes the others as linear between them (within 1 % of the 16 measured slopes at tt), which took its block deck from about 17.7 to 8.1 us of simulated time. The flow runs once, in `make routed`, and the flow bench judges that run.
 
-- **The model disagreed with the core by 2.22 ns at tt after the comparator repair.** The model's delay at each side was a line through the low, mid and high runs, but the second comparator to trip in the low and high runs is slower on the VINM side than on the VINP side (69.6 against 64.4 ns at tt, and 60.2 against 54.5 ns with the earlier comparator), while the whole core converts -80 and +80 mV within 0.26 ns of each other. The line carried that into 1.7 ns of offset between the sides, and the new comparator's delay moved the transistor core's own offset away from it (agree at the CI run of e153d56, time errors -2.22 to -1.23 ns). The delay at VREF is now the mid run's own, where both comparators trip together as they do near zero input, and the line gives only its change with level. `signoff sim signoff/eadc.toml agree --corner tt` then gives 0.52 ns, and the model bench's DNL at the three corners moved by less than 0.03 LSB. The cause of the side difference in the block deck has not been traced.
+- **The model disagreed with the core by 2.22 ns at tt after the comparator repair.** The model's delay at each side was a line through the low, mid and high runs, but the second comparator to trip in the low and high runs is slower on the VINM side than on the VINP side (69.6 against 64.4 ns at tt, and 60.2 against 54.5 ns with the earlier comparator), while the whole core converts -80 and +80 mV within 0.26 ns of each other. The line carried that into 1.7 ns of offset between the sides, which with the new comparator left every time error between -2.22 and -1.23 ns (agree in the CI run at e153d56, 0.55 ns before the repair). The delay at VREF is now the mid run's own, where both comparators trip together as they do near zero input, and the line gives only its change with level. `signoff sim signoff/eadc.toml agree --corner tt` then gives 0.52 ns, and the model bench's DNL at the three corners moved by less than 0.03 LSB. The cause of the side difference in the block deck has not been traced.
 
 - **The trim on the model saw one FC phase only.** d_osc takes its initial phase in degrees, and the model's converter passed the quarter-period steps as 0.25, 0.5 and 0.75, so every conversion of a trim on the model started FC at the same phase. The code-15 fraction could then read only 0 or 1, four guide readings said no more than one, and the gain search always had to weigh the codes on both sides of the transition. The deck now writes 360 times the phase.
 
