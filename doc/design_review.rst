@@ -5,9 +5,10 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 corner and recomputing its budgets. Each fault below has a failing case, a fix and the test or run that
 covers it. A second reading of the plan added R18, and R19 records a change to the plan made while
 building the logic. The first transistor cut was then reviewed in the same way (R20 to R28), its
-changed plan once more (R29 to R33), and R34 came from a measurement of that cut. Status says what
-has been run so far; a test that belongs to a part not yet built is named as such and is on the
-pending list.
+changed plan once more (R29 to R33), and R34 came from a measurement of that cut. The complete
+design was reviewed once every row was met (R35 to R49), and the plan of the second phase after it
+(R50 to R56). Status says what has been run so far; a test that belongs to a part not yet built is
+named as such and is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +60,8 @@ pending list.
      - FC gate opened by FS. Comparators at most 6 uA each. The supply bench moves to the routed netlist
        once the flow exists.
      - supply.idd_ua at tt with C-extracted kit cells on the flow's routed netlist.
-       Run: 34.95 uA at tt on the routed logic with its wire capacitance (14.43 uA held in reset), 3.7 %
-       above the netlist before place and route (CI run at 46c3774), met.
+       Run: 32.76 uA at tt on the routed logic with its wire capacitance and eadc_sync (14.43 uA held
+       in reset, CI run at bd3f253), met.
    * - R6
      - LSB at ss_cold with cap high. The MIM unit moves +13.4 % and the node's other 0.2 pF stays, so
        GTRIM = 15 could not reach 0.5 V/us.
@@ -76,8 +77,8 @@ pending list.
      - serious
      - The count threshold is shifted by half an FC period, taken on the FC falling edge.
      - model.dnl_lsb with the +/-0 widths.
-       Run: DNL 0.219, 0.237 and 0.215 LSB at tt, ss_cold and ff_hot over eight FC phases, with the +0 and
-       -0 codes 0.76 to 1.23 LSB wide and every other code within 0.025 LSB (CI run at 46c3774), met.
+       Run: DNL 0.222, 0.231 and 0.249 LSB at tt, ss_cold and ff_hot over eight FC phases, with the +0 and
+       -0 codes 0.75 to 1.23 LSB wide (CI run at bd3f253), met.
    * - R8
      - OTRIM is two's complement. With every bit steering the same way, codes 0 and -1 lie 126 units apart
        and half the samples trim badly.
@@ -205,8 +206,9 @@ Review of the first transistor cut
      - blocker
      - Single-mirror first stage with lvt drain cascodes, every device group in the offset budget.
      - comp_pair over 30 samples, comp_share, trim over 10 samples at every corner.
-       Run: comp_pair 1.30 mV sigma of edge offset between two comparators (DC 1.28 mV), comp_share
-       0.92 mV a comparator, trim.offset_untrimmed_mv sigma 1.32 mV at tt, 1.36 mV at ss_cold, 1.31 mV at ff_hot (CI run).
+       Run: after the load repair of R35, comp_pair 1.40 mV sigma of edge offset between two comparators
+       at tt (DC 1.39 mV) and comp_share 0.98 mV a comparator (both outside CI), trim.offset_untrimmed_mv
+       sigma 1.61 mV at tt, 1.60 mV at ss_cold, 1.63 mV at ff_hot (CI run at bd3f253).
    * - R21
      - The two comparators' bias chains were built from unlike devices, so the tails differed by 9 %
        and the delays by 2.5 ns.
@@ -226,8 +228,9 @@ Review of the first transistor cut
      - MIM sized for the load below the crossing and the drawn wiring, the ramp deck loaded by real
        comparators.
      - ramps deck, row gain_code_margin (at least 2.5).
-       Run: needed GTRIM 4.55 (ff_hot), 6.99 (tt) and 10.52 (ss_cold) on the extracted core, 2.7 to 12.2
-       at the crossings. The trim at 27 C picks GTRIM 2 at the ff process, 6 at tt, 9 to 10 at ss.
+       Run: needed GTRIM 3.72 (ff_hot), 7.45 (tt) and 11.25 (ss_cold) on the extracted core (CI run at
+       bd3f253), and 3.38 to 11.53 at the crossings (`signoff sim signoff/blocks/eadc.toml ramps`, outside
+       CI). The trim condition is R39.
    * - R24
      - LSB biased low (4.80 mV at tt), because the code-15 fraction was only 0 or 1 with the ramp
        start locked to FC, and ties went to the lower code.
@@ -235,15 +238,15 @@ Review of the first transistor cut
      - Ramp start free of FC, four FC phases a code with the mean magnitude as a guide, ties settled
        toward the guide.
      - convert.lsb_mv at every corner.
-       Run: 5.00 mV at tt, 4.90 mV at ss_cold, 4.83 mV at ff_hot (CI run at f956399, convert), met.
+       Run: 4.93 mV at tt, 4.93 mV at ss_cold, 4.88 mV at ff_hot (CI run at bd3f253, convert), met.
    * - R25
      - Ramp release on an FC edge (R19).
      - serious
      - ramp_rst is a flop on FREF, and eadc_core delays its release through eadc_release (one RC
        between two kit inverters) and ORs it with the undelayed signal.
      - release deck, row release_margin (at least 2 ns).
-       Run: margin 2.76 ns at ff_hot, 3.70 ns at tt, 5.67 ns at ss_cold; release delay 3.4, 4.6 and
-       7.3 ns (CI run at f956399, kit cells C-extracted), met.
+       Run: margin 2.76 ns at ff_hot, 3.70 ns at tt, 5.67 ns at ss_cold, release delay 3.4, 4.6 and
+       7.3 ns (CI run at bd3f253, kit cells C-extracted), met.
    * - R26
      - Supply bench tolerances (bypass=1 and reltol 1e-3) moved a comparator's delay by 15 ns, the
        size of the two wrong codes.
@@ -251,25 +254,23 @@ Review of the first transistor cut
      - No bypass. reltol 1e-3 only with a recorded comparison at signoff's options.
      - supply_check (two conversions each way), supply at tt.
        Run: supply_check gives the same words, 0.45 % from FC free-running and 0.62 % from signoff's options
-       with FC also held in the first 400 ns of each high half; supply at tt reads all 16 codes right,
-       33.7 uA (CI run at f956399), met.
+       with FC also held in the first 400 ns of each high half. Supply at tt reads all 16 codes right
+       (CI run at bd3f253), met.
    * - R27
      - Last edge at 877 ns against 900 ns.
      - serious
      - R20, R24 and R25.
      - convert.last_edge_ns at every corner and the +80 mV edge of every trim sample.
-       Run: 843.3 ns at tt, 852.3 ns at ss_cold, 896.8 ns at ff_hot (CI run at f956399, convert), met with
-       little room at ff_hot. Trim samples 830 to 856 ns at tt and ss_cold, 891 to 905 ns at ff_hot: one
-       sample of 10 is 4.7 ns past 900 ns, open (design notes).
+       Run: 855.8 ns at tt, 851.6 ns at ss_cold, 869.9 ns at ff_hot (CI run at bd3f253, convert). Trim
+       samples 834.9 to 873.5 ns after the load repair of R35, met.
    * - R28
      - CI cost of 292 CPU-minutes.
      - serious
      - At most 24 conversions in the trim, KLU, merged parallel fingers in the extracted core, and the
        supply bench's levers with their comparison.
      - CI prints each bench's CPU-minutes.
-       Run: 166 CPU-minutes from bash `times` (27.2 minutes on 8 cores, CI run at f956399), met, after
-       the release delay became one RC, the first whole conversion after reset was measured and the
-       supply bench held FC in the first 400 ns of each high half.
+       Run: 227.9 CPU-minutes from bash `times` (44 minutes on 8 cores shared with another run, CI run
+       at bd3f253), about 14 % over the 200 that CI is held to. Open (R54).
    * - R29
      - The plan's CI budget was short by about 110 CPU-minutes.
      - serious
@@ -294,8 +295,8 @@ Review of the first transistor cut
      - minor
      - MIM line added, the search settles in the middle of the SIGN 11 band.
      - trim.offset_trimmed_mv over the samples.
-       Run: worst of 10 samples 0.273 mV at tt, 0.299 mV at ss_cold, 0.310 mV at ff_hot; held at the corner
-       1.24 mV at ss_cold and 1.19 mV at ff_hot (CI run at f956399), met.
+       Run: worst of 10 samples 0.378 mV at tt, 0.314 mV at ss_cold, 0.349 mV at ff_hot, held at the corner
+       0.72 mV at ss_cold and 0.71 mV at ff_hot (CI run at bd3f253), met.
    * - R33
      - After reset the first DV flagged the cleared word.
      - minor
@@ -311,3 +312,224 @@ Review of the first transistor cut
        point; a first stage with gain.
      - comp_pair over 30 samples, trim.offset_untrimmed_mv.
        Run: edge offset 1.30 mV sigma against DC 1.28 mV, so the delay adds almost nothing.
+
+Review of the complete design
+-----------------------------
+
+The complete design was read as netlists, waveforms, logic, trim procedure, code and documents, with
+block decks run at the worst corners and the trim bench on 20 mismatch samples of another seed.
+Items marked "later step" belong to the drawing of the remaining analog blocks, the macro and the
+new modes, and are on the pending list until those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R35
+     - Ramp load of 185 fF below the crossing at ff_hot (66 fF at tt). The NMOS load diode sat at
+       0.77 V, so the ramp-side lvt cascode had 83 mV and was in triode and the ramp-side pair device
+       had 22 mV of Vsd, with its channel charge riding on the ramp. One trim sample's +80 mV edge
+       landed at 904.7 ns at ff_hot. The earlier design note blamed the tail current, wrongly.
+     - serious
+     - The load is two 4/6 fingers (0.66 V at ff_hot with RAMP at 0 V) and the lvt cascodes sit in
+       the tail's VDD well, whose body effect gives them room above the load, so the pair keeps
+       0.10 V of Vsd. The ramp-side cascode itself is still in triode there (66 mV against a Vdsat of
+       223 mV): an lvt load or a shorter one saturates it but misses the 1.0 mV offset budget of one
+       comparator or the 60 ns delay (design notes). The MIM units went to 14.94 um for the lighter load.
+     - comp_delay prints ramp_load_below_ff, project row comp_ramp_load (at most 80 fF at every
+       corner), and project row trim_last_edge on the +80 mV edge of every trim sample (at most
+       880 ns at every corner).
+       Run: CI run at bd3f253. Ramp load below the crossing 57.4, 46.7 and 69.8 fF at tt, ss_cold and
+       ff_hot, comparator delay 56.7, 54.2 and 57.9 ns. One comparator's offset is 0.98 mV sigma at tt
+       (`signoff sim signoff/eadc.toml comp_share --corner tt`, outside CI). The +80 mV edges of the trim samples lie between 834.9 and 873.5 ns. Rows met,
+       with the ramp-side cascode still in triode at RAMP = 0 at ff_hot (open in the design notes).
+   * - R36
+     - The offset rows say "extracted core", but the comparators, whose pair, load and DAC set the
+       offset, are schematics with estimated wire loads.
+     - serious
+     - Later step: the comparators, pulse formers, release and synchroniser drawn, extracted and put
+       back into every bench, each with its own analog configuration.
+     - DRC, LVS and a row for each drawn block, the offset rows on the extracted comparators. Not
+       built yet (pending list).
+   * - R37
+     - Above its crossing at ss_cold the comparator's tail fell from 4.41 to 3.50 uA (tail node at
+       1.55 V with VDD at 1.62 V), so a tripped comparator loaded its ramp differently for the rest of
+       the conversion.
+     - minor
+     - A small lvt clamp from load_input into the load diode carries the VIN side's current past the
+       crossing, so the tail holds.
+     - comp_delay prints the tail current before and after the crossing, project row comp_tail_ratio
+       (at least 0.9 at every corner).
+       Run: CI run at bd3f253. Tail after over before the crossing 0.995, 0.967 and 0.996 at tt,
+       ss_cold and ff_hot. Met.
+   * - R38
+     - Window synchroniser MTBF of about 7e3 s at ss_cold. The kit's flops regenerate with tau of 2.6
+       and 3.6 ns there, because their hvt PMOS devices sit near threshold at 1.62 V and -40 C.
+     - serious
+     - eadc_sync, a flop pair of our own beside the logic, whose latches are lvt devices at least
+       size (tau about 66 ps at ss_cold). The opening flop stays in eadc_ctrl.
+     - sync_resolution at ss_cold as a project row, MTBF at least 1e10 s for the closing and the
+       opening edge. Project row supply_current_typical (at most 37 uA at tt).
+       Run: CI run at bd3f253. MTBF 9.6e45 s (closing) and 3.1e45 s (opening) at ss_cold, eadc_sync's
+       latches with tau of 65.7 and 66.8 ps. Supply 32.76 uA at tt. Met.
+   * - R39
+     - The gain code's margin was judged at each corner's own supply and temperature, but the trim
+       runs at 27 C and 1.8 V, where the ff process picked GTRIM 2 in every sample.
+     - serious
+     - The ramp deck finds the code that the gain trim aims at (+75 mV at 150 ns of time difference)
+       at 27 C and 1.8 V. The comparator's lighter load and MIM units of 14.94 um (from 14.82) move the
+       ff process's code from 2.26 to 2.71.
+     - Project row gain_code_margin_trim (at least 2.5 codes from either end) for each process at
+       the trim condition, beside gain_code_margin.
+       Run: CI run at bd3f253. Needed GTRIM at 27 C and 1.8 V 6.53 (tt process), 10.59 (ss) and 2.71
+       (ff), so the worst margin is 2.71. At the corners' own conditions 7.45, 11.25 and 3.72. Met.
+       The trim picks GTRIM 6 to 7, 10 and 2 to 3.
+   * - R40
+     - The 24-conversion budget of the trim was stated but not enforced. The model trim used 28 in
+       one sample and exactly 24 in six of ten.
+     - serious
+     - The procedure counts its conversions against a budget of 24 and fails before starting a 25th.
+       The guide takes two conversions (four only while it is more than 2.5 codes uncertain), the gain
+       search keeps the first code that reads both +15 and a lower magnitude, and the second offset
+       search walks from its first result one code at a time. The model had always run the trim at a
+       single FC phase (d_osc takes its phase in degrees), which caused most of the model's long trims.
+     - trim_conversions over the trim bench's samples, the model trim's record (doc/model_trim.md).
+       Run: CI run at bd3f253, trim_conversions 15 to 21, 16 to 21 and 14 to 20 at tt, ss_cold and
+       ff_hot. The model trim's 10 samples are in doc/model_trim.md. Met.
+   * - R41
+     - Measurement tests that could not fail for a swapped order: a palindromic bit word, no test of
+       value_at, transfer.worst always given its larger value last, and session pause handling that
+       could be removed with every test still passing.
+     - minor
+     - Non-palindromic words, known answers of value_at between and outside the samples, worst
+       with the larger value first and last, a pause test.
+     - pytest.
+       Run: tests/test_measure.py, test_transfer.py and test_session.py, with "1101" and "1011", value_at
+       between, at and outside the samples, both orders of worst, and three pause tests, two of which
+       failed with the pause handling taken out of eadc/session.py in a scratch copy. Met.
+   * - R42
+     - IREF had no stated accuracy, and a missing IREF or a stopped FC gave words that look like
+       small errors.
+     - minor
+     - The datasheet states the IREF accuracy that the LSB row allows after trim and what a missing
+       IREF and a stopped FC read.
+     - The reference and fc_stopped benches (convert series at IREF 0.95 and 1.05 uA with the codes
+       held, IREF missing, FC at 1 kHz).
+       Run: at commit 8adc986, IREF may move by -2.7 % to +6.5 % after trim (the datasheet's IREF
+       and FC section). A missing IREF reads SIGN 00 at tt and ss_cold but SIGN 11 with MAG 0 at
+       ff_hot, the word of zero error, and a stopped FC reads the right sign with MAG 0, so both
+       are stated as faults to monitor outside the macro. The ff_hot word is open in the design notes.
+   * - R43
+     - The offset search read each code once. With 1 mV rms of noise at the sign the behavioural
+       converter's worst trimmed offset reached 2.18 mV and no error was raised.
+     - minor
+     - The final OTRIM code is read twice, and a third time only when the two disagree, inside the
+       budget.
+     - pytest with seeded noise of 0.2, 0.5 and 1 mV rms, the worst trimmed offset listed.
+       Run: pytest over 1000 seeded parts a case. Worst trimmed offset 0.852 mV at 0.2 mV rms,
+       1.754 mV at 0.5 mV rms and 2.572 mV at 1 mV rms, with 18, 50 and 77 parts failing their trim
+       on the budget. The 1 mV case misses the 2 mV limit and stays in as an expected failure, so
+       the noisy reading is met at 0.5 mV rms and open at 1 mV rms.
+   * - R44
+     - The documents disagreed with each other and with the runs (three untrimmed sigmas, a README
+       that claimed every fault caught while naming a run that missed one, a stale note on the
+       release).
+     - minor
+     - Figures quoted from one named CI run on the final commit, each once.
+     - Read when this table was last updated.
+       Run: README, datasheet and this table quote the CI run at bd3f253.
+   * - R45
+     - No macro: no GDS of the whole design, no LEF, no timing view of the digital pins, no LVS of
+       the logic.
+     - serious
+     - Later step: assembly script, Magic extraction, Netgen LVS, LEF and pin timing.
+     - An analog configuration of the whole macro. Not built yet.
+   * - R46
+     - The netlist converters parse Verilog by hand, where the flow's CDL gives the same instances in
+       kit pin order.
+     - minor
+     - Later step: the flow's CDL with a short wrapper and a small SPEF reader.
+     - The supply bench's current unchanged within 0.5 %. Not done yet.
+   * - R47
+     - eadc/tester.py holds three jobs and is imported by 11 of 25 modules, an IREF hold is copied in
+       two deck writers, and eadc/ is one flat folder.
+     - minor
+     - Later step: one job a module, one home for each fact, folders that show the kinds.
+     - farm-studio look and duplicates. Not done yet.
+   * - R48
+     - make test runs the whole OpenROAD flow first (about 3 minutes).
+     - minor
+     - Later step: tests that need the flow's output take a small committed case.
+     - make test from a clean clone. Not done yet.
+   * - R49
+     - Style of the comments and documents.
+     - minor
+     - Later step, file by file as each is touched.
+     - Read at review. Not done yet.
+
+The second-phase plan, reviewed
+-------------------------------
+
+The plan of the second phase was worked by hand from the netlists and the kit's model and Liberty
+files, with no simulation. Every item belongs to a later step except R53, which the trim repair
+carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R50
+     - Wide-range copies steered to VSS in the fine range draw 1.25 uA each in both ranges, so the
+       supply reaches about 40.5 uA.
+     - serious
+     - Later step: copies switched off at their cascodes or drains in the fine range, never at the
+       shared gate line. Fine-range supply at most 37 uA after this step (project row
+       supply_current_typical).
+     - supply at tt in the fine range, a range change every conversion. Not built yet.
+   * - R51
+     - Power-down would draw about 5.6 uA against 0.1 uA: the IREF pin is the mirror's gate line, the
+       FC clock gate still toggles and FREF still clocks 13 flops.
+     - serious
+     - Later step: a series switch between the pin and an internal gate line, static gates at the FC
+       and FREF pins ahead of every buffer.
+     - Power-down current at tt and ff_hot. Not built yet.
+   * - R52
+     - Wake-up in 50 us is out of reach: about 53 pF of gate on the mirror's gate line settles to 2 %
+       in about 48 us from 1 uA, 78 us with the wide-range copies.
+     - serious
+     - Later step: wake-up at most 100 us with DV held low for a count set from the slowest corner.
+     - Wake-up transient at each corner. Not built yet.
+   * - R53
+     - An enforced 24-conversion budget and a majority of three reads collide.
+     - serious
+     - A shorter sequence, the final code read twice and a third time only on disagreement, the
+       budget kept at 24.
+     - As R40.
+   * - R54
+     - CI would take about 280 CPU-minutes after the second phase.
+     - serious
+     - Every step measures what it adds, and the README lists each bench's CPU-minutes.
+     - CI prints each bench's CPU-minutes.
+       Run: 227.9 CPU-minutes in the CI run at bd3f253 (the README's table), over the 200 of the plan.
+       The levers are not taken yet, so this stays open.
+   * - R55
+     - WIDE read from the register that RANGE loads at FS falling gives the next conversion's range.
+     - minor
+     - Later step: a second flop carries the range of the conversion being registered.
+     - Logic bench with the range changed every conversion. Not built yet.
+   * - R56
+     - A 10 to 100 mA step moves VINP by only about 10 mV, so the closed loop never uses the wide
+       range.
+     - minor
+     - Later step: the loop starts from a soft start, then takes the step.
+     - The closed-loop bench prints the conversions spent in each range. Not built yet.

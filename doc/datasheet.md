@@ -40,7 +40,7 @@ Times are from the FREF rising edge that raises FS (t = 0). One conversion takes
 | ramp_rst falls, the sign detector's clear ends | 0 | both on the same FREF edge |
 | Ramps start at the core | 3.4 / 4.6 / 7.3 ns (ff_hot / tt / ss_cold) | release delay, at least 2.76 ns after the clear ends (release deck) |
 | Comparator edge for an input at 0.3 V | about 660 ns | crossing near 600 ns plus the comparator's delay |
-| Last comparator edge, +80 mV | at most 900 ns | 843 to 897 ns over corners (convert bench) |
+| Last comparator edge, +80 mV | at most 900 ns | 852 to 870 ns over corners (convert bench) |
 | FS falls: ramps reset at once, FC gated off, count frozen | 1 us | |
 | SIGN and MAG registered | 1.5 us | FREF falling edge |
 | DV rises, for the conversion just registered | 2 us | the next FS rising edge |
@@ -71,27 +71,27 @@ The gain code moves the offset a little, so OTRIM is found again at the new GTRI
 
 ## Characteristics
 
-Trimmed at 27 C and 1.8 V with each corner's process, then held at the corner's supply and temperature. The converter rows run the drawn, C-extracted ramp core with the comparators and pulse formers on transistors and the logic in d_cosim (trim and convert benches). The supply rows run the routed logic (the stock flow's netlist with its wire capacitance) as C-extracted kit cells as well. Figures are from the CI run at commit 46c3774, which gave the same converter figures as the earlier run at f956399. Ranges are over the 10 fixed mismatch samples of each corner; the convert bench runs the nominal device.
+Trimmed at 27 C and 1.8 V with each corner's process, then held at the corner's supply and temperature. The converter rows run the drawn, C-extracted ramp core with the comparators and pulse formers on transistors and the logic in d_cosim (trim and convert benches). The supply rows run the routed logic (the stock flow's netlist with its wire capacitance) as C-extracted kit cells as well. Figures are from the CI run at commit bd3f253. Ranges are over the 10 fixed mismatch samples of each corner; the convert bench runs the nominal device.
 
 | Parameter | tt (1.8 V, 27 C) | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 85 C) | Limit |
 |---|---|---|---|---|
 | Codes wrong in the convert series (22 conversions with over-range and short-FS cases) | 0 | 0 | 0 | 0 |
-| LSB, 10 ns dV / d(dT) between -67.5 and +67.5 mV | 5.00 mV | 4.90 mV | 4.83 mV | 4.75 to 5.25 mV |
-| Last comparator edge after FS rises, +80 mV | 843.3 ns | 852.3 ns | 896.8 ns | 900 ns |
-| Untrimmed offset, sigma of 10 samples | 1.88 mV | 1.96 mV | 1.88 mV | stretch: 3 mV |
-| Offset right after trim, 10 samples | 0.02 to 0.27 mV | -0.15 to 0.30 mV | -0.07 to 0.31 mV | +/-2 mV |
-| Offset held at the corner, 10 samples | 0.02 to 0.27 mV | -0.62 to 1.24 mV | -1.06 to 1.19 mV | +/-3 mV |
-| GTRIM chosen by the trim, 10 samples | 6 | 9 to 10 | 2 | |
-| Conversions used by the trim | 20 | 20 to 21 | 16 to 20 | 24 |
-| +80 mV edge in the trim bench, 10 samples | 842 to 849 ns | 830 to 856 ns | 891 to 905 ns | 900 ns (one sample over) |
-| Supply current over 16 conversions, every magnitude once, routed logic | 34.95 uA | | | 40 uA |
+| LSB, 10 ns dV / d(dT) between -67.5 and +67.5 mV | 4.93 mV | 4.93 mV | 4.88 mV | 4.75 to 5.25 mV |
+| Last comparator edge after FS rises, +80 mV | 855.8 ns | 851.6 ns | 869.9 ns | 900 ns |
+| Untrimmed offset, sigma of 10 samples | 1.61 mV | 1.60 mV | 1.63 mV | stretch: 3 mV |
+| Offset right after trim, 10 samples | 0.07 to 0.38 mV | 0.02 to 0.31 mV | 0.09 to 0.35 mV | +/-2 mV |
+| Offset held at the corner, 10 samples | 0.07 to 0.38 mV | -0.33 to 0.72 mV | -0.19 to 0.71 mV | +/-3 mV |
+| GTRIM chosen by the trim, 10 samples | 6 to 7 | 10 | 2 to 3 | |
+| Conversions used by the trim | 15 to 21 | 16 to 21 | 14 to 20 | 24 |
+| +80 mV edge in the trim bench, 10 samples | 834.9 to 860.3 ns | 847.6 to 856.4 ns | 842.4 to 873.5 ns | 900 ns (project row 880 ns) |
+| Supply current over 16 conversions, every magnitude once, routed logic | 32.76 uA | | | 40 uA (project row 37 uA) |
 | Supply current held in reset, FC stopped | 14.43 uA | | | |
 
-The untrimmed offset is about 1.9 mV sigma, so the largest trim of the run is a few mV and every sample trims well inside the OTRIM range. At ff_hot the gain trim at 27 C picks GTRIM 2, and the comparator's extra load on the ramp near ground at 85 C (see the design notes) brings the last edge at +80 mV within a few ns of its limit, and past it by 4.7 ns in one sample of 10.
+The untrimmed offset is about 1.6 mV sigma, so the largest trim of the run is a few mV and every sample trims well inside the OTRIM range. At ff_hot the gain trim at 27 C picks GTRIM 2 or 3, and the six samples at GTRIM 2 give the latest +80 mV edges (865.2 to 873.5 ns), at least 6.5 ns inside the project's 880 ns.
 
 ![Trimmed transfer](transfer.png)
 
-The plot shows the core model's transfer at tt at one FC phase (grey) and the words of the transistor convert series at the three corners, against the ideal staircase, with +k drawn at k + 0.5. It was made by `python3 -m eadc.plots doc/transfer.png model=MODEL_CSV tt=LOG ss_cold=LOG ff_hot=LOG` from the model bench's transfer.csv at tt and the convert bench's command.log of each corner, both from the CI run at commit 46c3774. The model runs at the gain code nearest 0.5 V/us and the transistors at their trimmed codes, so the two staircases differ by the gain trim. The convert series allows one step of slack at a code centre. At ff_hot three negative inputs read one step beyond the staircase, from the held LSB of 4.83 mV.
+The plot shows the core model's transfer at tt at one FC phase (grey) and the words of the transistor convert series at the three corners, against the ideal staircase, with +k drawn at k + 0.5. It was made by `python3 -m eadc.plots doc/transfer.png model=MODEL_CSV tt=LOG ss_cold=LOG ff_hot=LOG` from the model bench's transfer.csv at tt and the convert bench's command.log of each corner, both from the CI run at commit bd3f253. The model runs at the gain code nearest 0.5 V/us and the transistors at their trimmed codes, so the two staircases differ by the gain trim. The convert series allows one step of slack at a code centre. At ff_hot the input of -67.5 mV reads one step beyond the staircase, from the held LSB of 4.88 mV.
 
 ## Core model and DNL
 
@@ -99,15 +99,15 @@ The real-number model of the core (rtl/eadc_model.sv) runs around the real eadc_
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| DNL, worst over eight FC phases | 0.219 LSB | 0.237 LSB | 0.215 LSB | 0.5 LSB |
+| DNL, worst over eight FC phases | 0.222 LSB | 0.231 LSB | 0.249 LSB | 0.5 LSB |
 | Missing codes | 0 | 0 | 0 | 0 |
-| DNL at 1.62 V and -40 C with the corner's process | 0.227 LSB | 0.237 LSB | 0.220 LSB | stretch: 0.25 LSB |
-| Width of +0 and -0 over the phases | 0.78 to 1.21 LSB | 0.76 to 1.22 LSB | 0.79 to 1.21 LSB | |
-| Model against transistors, pulse time difference at 17 inputs from -80 to +80 mV | 0.55 ns | | | 2 ns |
+| DNL at 1.62 V and -40 C with the corner's process | 0.225 LSB | 0.231 LSB | 0.217 LSB | stretch: 0.25 LSB |
+| Width of +0 and -0 over the phases | 0.78 to 1.22 LSB | 0.77 to 1.23 LSB | 0.75 to 1.23 LSB | |
+| Model against transistors, pulse time difference at 17 inputs from -80 to +80 mV | 0.52 ns | | | 2 ns |
 
-The +0 and -0 codes are 0.76 to 1.23 LSB wide, as the half-period shift of the count threshold intends, and they set the DNL. Every other code lies within 0.025 LSB of the mean width at each phase, about the sweep's 0.1 mV step. The model's pulse time difference lies within 0.55 ns of the transistor core's at tt (0.27 mV), from the agree bench at GTRIM 7 and OTRIM 0.
+The +0 and -0 codes are 0.75 to 1.23 LSB wide, as the half-period shift of the count threshold intends, and they set the DNL at every corner. The model's pulse time difference lies within 0.52 ns of the transistor core's at tt (0.26 mV), from the agree bench at GTRIM 7 and OTRIM 0.
 
-The figures come from the CI run at commit 46c3774 (model and agree benches). The gain code taken is the one whose slope is nearest 0.5 V/us (GTRIM 7, 10 and 5 at tt, ss_cold and ff_hot). doc/model_trim.md records the production trim run on the model over 10 mismatch samples at tt (`make model-trim`): the trim takes 13 to 20 conversions of its 24, the trimmed offset lies between +0.06 and +0.32 mV, and the worst DNL is 0.247 LSB with no missing code.
+The figures come from the CI run at commit bd3f253 (model and agree benches). The gain code taken is the one whose slope is nearest 0.5 V/us (GTRIM 7, 11 and 3 at tt, ss_cold and ff_hot). doc/model_trim.md records the production trim run on the model over 10 mismatch samples at tt (`make model-trim`): the trim takes 14 to 21 conversions of its 24 and the trimmed offset lies between +0.01 and +0.24 mV, with no missing code. The DNL of the trimmed samples is 0.220 to 0.242 LSB, except sample 2, where one code (+12.5) is 0.49 LSB wide at one FC phase of eight and the DNL reads 0.512 LSB. That sample's other phases stay within 0.23 LSB, and its cause is open in the design notes.
 
 ## IREF and FC
 
@@ -150,21 +150,23 @@ These come from the block decks. The comparator, release and ramp rows are proje
 
 | Figure | tt | ss_cold | ff_hot | Deck |
 |---|---|---|---|---|
-| Comparator delay at 0.5 V/us, VIN = 0.3 V, ns | 49.6 | 47.8 | 50.4 | comp_delay |
-| Comparator supply current, uA | 4.64 | 4.41 | 4.73 | comp_delay |
-| Comparator load on the ramp below its crossing, fF | 66 | 37 | 185 | comp_delay |
+| Comparator delay at 0.5 V/us, VIN = 0.3 V, ns | 56.7 | 54.2 | 57.9 | comp_delay |
+| Comparator supply current, uA | 4.66 | 4.38 | 4.73 | comp_delay |
+| Comparator load on the ramp below its crossing, fF | 57.4 | 46.7 | 69.8 | comp_delay |
+| Comparator tail after over before its crossing | 0.995 | 0.967 | 0.996 | comp_delay |
 | Largest trim step at -40 and 85 C, mV | 0.26, 0.34 | 0.28, 0.36 | 0.28, 0.36 | comp_otrim |
-| Trim range against code 0 at -40 C, mV | -8.1 to 7.8 | -7.7 to 7.4 | -8.4 to 8.2 | comp_otrim |
+| Trim range against code 0 at -40 C, mV | -8.1 to 7.8 | -7.7 to 7.5 | -8.4 to 8.2 | comp_otrim |
 | Ramp release after the end of the clear, ns | 3.70 | 5.67 | 2.76 | release |
 | Release delay, ns | 4.6 | 7.3 | 3.4 | release |
-| GTRIM needed for 0.5 V/us at the corner (real comparators as load) | 6.99 | 10.52 | 4.55 | ramps |
+| GTRIM needed for 0.5 V/us at the corner (real comparators as load) | 7.45 | 11.25 | 3.72 | ramps |
+| GTRIM that puts +75 mV at 150 ns, 27 C and 1.8 V with the corner's process | 6.53 | 10.59 | 2.71 | ramps |
 | Ramp current at GTRIM 0, 7, 15 (uA at IREF = 1 uA) | 0.800, 1.010, 1.250 | 0.800, 1.009, 1.248 | 0.800, 1.011, 1.252 | mirror_gain |
 | Reset switch on-resistance, kohm | 2.25 | 2.05 | 2.37 | tgate |
 | Reset switch leakage at 0.66 V, nA | 0.0004 | 0.0003 | 0.0039 | tgate |
 | Pulse former, release to Q with the comparator high, ns | 0.18 | 0.28 | 0.13 | pulse_release |
 
-The offset of two comparators on one ramp is 1.30 mV sigma over 30 samples at tt (`signoff sim signoff/eadc.toml comp_pair --corner tt --samples 30`), and the design notes give each device group's share.
+The offset of two comparators on one ramp is 1.40 mV sigma over 30 samples at tt (`signoff sim signoff/eadc.toml comp_pair --corner tt --samples 30`, run by hand), and the design notes give each device group's share.
 
 ![Layout of the ramp core](eadc_ramps_layout.png)
 
-The ramp core (eadc_ramps) is 151 by 136 um. Its mirror outputs and gain legs sit in a common-centroid array with dummies at its ends, the eight MIM units of both ramps in a checkerboard inside a ring of dummy units on met3 to met5, and the two reset switches mirrored about the array's axis. `signoff run signoff/ramps.toml` passes DRC, LVS and the ramp mismatch row on its extracted netlist (10 samples at tt between -0.187 % and +0.128 % against +/-0.75 %, CI run).
+The ramp core (eadc_ramps) is 151 by 136 um. Its mirror outputs and gain legs sit in a common-centroid array with dummies at its ends, the eight MIM units of both ramps in a checkerboard inside a ring of dummy units on met3 to met5, and the two reset switches mirrored about the array's axis. `signoff run signoff/ramps.toml` passes DRC, LVS and the ramp mismatch row on its extracted netlist (10 samples at tt between -0.252 % and +0.200 % against +/-0.75 %, CI run at bd3f253).

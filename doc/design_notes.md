@@ -98,7 +98,7 @@ The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch sa
 
 ## Production trim
 
-- **The trim went past its budget of 24 conversions.** The budget was stated but never counted, and the model trim took 28 conversions in one sample of ten and exactly 24 in six. Even without the FC phase fault above, the sequence needed about 21 (bisection 6, guide 4, two gain codes of 4, second offset search 3), and a guide that missed by a code added a third gain code. Every conversion of the procedure now goes through a counter that fails the trim before starting the 25th (CONVERSION_BUDGET in eadc/trim.py). The sequence was shortened to fit, so that the final OTRIM code can also be read twice. The guide takes two conversions and two more only while the code stays more than 2.5 codes uncertain, the gain search keeps the first code that reads both +15 and a lower magnitude and stops weighing it there, and the second offset search walks one way from its start. On the tests' behavioural converter (1000 seeded parts, no noise) the old sequence took 16 to 25 conversions (two parts past 24) and the new one takes 13 to 22. The model trim's 10 samples at tt now take 13 to 20 (doc/model_trim.md), and the trim bench's 10 samples on transistors take 13 to 20, 15 to 22 and 15 to 21 at tt, ss_cold and ff_hot (`signoff sim signoff/eadc.toml trim --corner CORNER --samples 10 -j 2`), with trimmed offsets of +0.02 to +0.27, +0.05 to +0.30 and +0.10 to +0.36 mV.
+- **The trim went past its budget of 24 conversions.** The budget was stated but never counted, and the model trim took 28 conversions in one sample of ten and exactly 24 in six. Even without the FC phase fault above, the sequence needed about 21 (bisection 6, guide 4, two gain codes of 4, second offset search 3), and a guide that missed by a code added a third gain code. Every conversion of the procedure now goes through a counter that fails the trim before starting the 25th (CONVERSION_BUDGET in eadc/trim.py). The sequence was shortened to fit, so that the final OTRIM code can also be read twice. The guide takes two conversions and two more only while the code stays more than 2.5 codes uncertain, the gain search keeps the first code that reads both +15 and a lower magnitude and stops weighing it there, and the second offset search walks one way from its start. On the tests' behavioural converter (1000 seeded parts, no noise) the old sequence took 16 to 25 conversions (two parts past 24) and the new one takes 13 to 22. The model trim's 10 samples at tt now take 13 to 20 (doc/model_trim.md), and the trim bench's 10 samples on transistors take 15 to 21, 16 to 21 and 14 to 20 at tt, ss_cold and ff_hot, with trimmed offsets of +0.07 to +0.38, +0.02 to +0.31 and +0.09 to +0.35 mV (CI run at bd3f253, with the repaired comparator).
 - **A single noisy reading could settle the offset search.** Every code was read once, and with 1 mV rms of decision noise the behavioural converter's worst trimmed offset reached 2.18 mV with no error raised. The code that the second offset search keeps is now read again, and a third time when the two readings disagree, and the walk turns back from it when the median of its readings puts it above the crossing. Over 1000 seeded parts with 0.2, 0.5 and 1 mV rms (tests/test_trim.py) the worst trimmed offset is 0.85, 1.75 and 2.57 mV, and 18, 50 and 77 parts fail their trim on the budget. The 1 mV case still misses the specification's 2 mV, because a misled bisection and one wrong reading of the walk's start code can send the walk away from the crossing, and it stays listed as a miss.
 - **The first cut of the shorter walk kept the code at which the sign changed.** That code was the one read twice, but it lies beyond the crossing whenever the walk goes up. The trim bench's offsets at tt moved from +0.02 to +0.27 mV (CI run at 46c3774) to -0.62 to -0.05 mV, and ss_cold sample 9 trimmed to -0.98 mV. In a replay of that sample on its own deck the offset at GTRIM 9 moved by 0.82 mV between OTRIM -1 and 0, against 0.19 to 0.34 mV for the neighbouring steps (two conversions at each code after the trim). The walk now keeps the code of the pair that reads below, as the bisection does, and reads that one twice.
 - **The first zero-input reading after the gain search is biased.** In the same sample the conversion at zero input right after the +75 mV weighing read dT of -1.81 ns at OTRIM -2, against -0.84 ns for the same code later, about 0.5 mV of input. The walk's start reading carries it. A settling conversion would cost one of the budget's conversions, and none is spent on it.
@@ -163,3 +163,4 @@ codes, and the MIM unit then went to 14.94 um (see the ramps' notes above).
 - **The ramp-side cascode is still in triode with RAMP at 0 V at ff_hot.** It keeps 66 mV of Vsd against a Vdsat of 223 mV, because it saturates only with the load diode below about 0.50 V there and the 8/6 load sits at 0.66 V. Three ways were tried (an lvt 16/4 load, standard loads from 8/4 to 8/8, the cascodes in the pair's well), and each that saturates it misses either the 1.0 mV offset budget of one comparator or the 60 ns delay (see Comparator above). The pair itself keeps 0.10 V, so the ramp load below the crossing is 70 fF at ff_hot, inside its 80 fF row. A load that sits lower without more gm, for example a larger pair that leaves room in the offset budget for a wider load, has not been tried.
 - **The slowest comparator of 30 mismatch samples takes 61.0 ns at tt and 62.2 ns at ff_hot** (`signoff sim signoff/eadc.toml comp_pair --corner tt,ff_hot --samples 30`), against 56.7 and 57.9 ns for the nominal device in comp_delay, whose row is at most 60 ns. The converter's rows see it through the trim bench's last edges, which stay at most 873.5 ns over its samples.
 - **A missing IREF reads SIGN 11 and MAG 0 at ff_hot,** the word of zero error, where tt and ss_cold give the over-speed word (`signoff sim signoff/eadc.toml reference --corner tt,ss_cold,ff_hot`). The cause has not been traced. The datasheet asks for IREF and both clocks to be monitored outside the macro, and a detector of a missing reference that forces SIGN 00 belongs with the power-down switch at the IREF pin.
+- **One trimmed sample of the model trim has a narrow code at one FC phase.** In doc/model_trim.md sample 2 (OTRIM 4, GTRIM 7) reads word +12.5 only 0.49 LSB wide at phase 0 of 8, so its DNL is 0.512 LSB, while its other seven phases stay within 0.23 LSB and every other sample within 0.242 LSB. With the earlier delay fit of the model the same sample trimmed to OTRIM 7 and gave 0.227 LSB (`signoff sim signoff/eadc.toml model_trim --corner tt --samples 2`, run by hand). A narrow code in the middle of the range at a single phase points at the sweep's timing rather than the converter, but this has not been shown. The dnl row runs the nominal model and is met at every corner.
