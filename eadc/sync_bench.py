@@ -133,28 +133,30 @@ class Curve:
     def tail_slope_s(self):
         return max(self._segment_slope(len(self.times_s) - 2), *self.taus_s)
 
-    def offset_at(self, when_s):
-        """The offset whose output comes at when_s."""
+    def _segment(self, when_s):
+        """The measured segment that holds when_s, or None past the last measured output time."""
         times = self.times_s
         if when_s < times[0]:
             raise ValueError(f"{when_s:.4g} s lies before the first measured output time, {times[0]:.4g} s")
         for index in range(len(times) - 1):
             if when_s <= times[index + 1]:
-                return self.offsets_s[index] * math.exp(-(when_s - times[index]) / self._segment_slope(index))
-        offset = self.offsets_s[-1] * math.exp(-(when_s - times[-1]) / self.tail_slope_s)
-        if times[-1] < self.handover_s <= when_s:
+                return index
+        return None
+
+    def offset_at(self, when_s):
+        """The offset whose output comes at when_s."""
+        index = self._segment(when_s)
+        if index is not None:
+            return self.offsets_s[index] * math.exp(-(when_s - self.times_s[index]) / self._segment_slope(index))
+        offset = self.offsets_s[-1] * math.exp(-(when_s - self.times_s[-1]) / self.tail_slope_s)
+        if self.times_s[-1] < self.handover_s <= when_s:
             offset /= min(1.0, self.handover_gain)
         return offset
 
     def slope_at(self, when_s):
         """d(output time) / d(ln offset) at when_s, the time window that one e-fold of offset spans."""
-        times = self.times_s
-        if when_s < times[0]:
-            raise ValueError(f"{when_s:.4g} s lies before the first measured output time, {times[0]:.4g} s")
-        for index in range(len(times) - 1):
-            if when_s <= times[index + 1]:
-                return self._segment_slope(index)
-        return self.tail_slope_s
+        index = self._segment(when_s)
+        return self.tail_slope_s if index is None else self._segment_slope(index)
 
 
 def stage_window(curve, sample_s, next_window_s):
