@@ -8,17 +8,20 @@ from .tester import ROOT, WORD_NODES, ConversionBench, corner_header, level_incl
 COSIM_LIBRARY = ROOT / "build/rtl/eadc_ctrl_cosim.so"
 FC_HZ = 200e6 * (1 + 1 / 1600)   # FC phase steps a quarter period each conversion
 LEVELS = ["eadc_ramps", "eadc_core"]
+# Unpowered, the mirror's series stacks float, and at ff_hot Newton then failed on their inner nodes for
+# minutes per ns. 1 Tohm from each node to ground is 1 pA/V against the 1 uA bias.
+POWER_UP_OPTION = "\n.option rshunt=1e12"
 
 
-def deck_text(models, netlist, edge_count, fc_hz, supply, library):
+def deck_text(models, netlist, edge_count, fc_hz, supply, library, power_up=None):
     return f"""eadc core with eadc_ctrl in d_cosim
 .include "{models}"
 .include "{netlist}"
 {level_includes(netlist, LEVELS)}
 .param supply={supply:.6g}
-.option temp=27 klu
+.option temp=27 klu{POWER_UP_OPTION if power_up else ""}
 
-{sources(edge_count, fref_drivers=False)}
+{sources(edge_count, fref_drivers=False, power_up=power_up)}
 xcore VDD 0 IREF gt0 gt1 gt2 gt3 ot0 ot1 ot2 ot3 ot4 ot5 vinp vinm rst pulsep pulsem eadc_core
 
 * logic inputs
@@ -47,7 +50,7 @@ xrst rst_bar_logic 0 0 VDD VDD rst sky130_fd_sc_hd__inv_2
 .model to_digital adc_bridge in_low={{supply/2}} in_high={{supply/2}} rise_delay=1e-12 fall_delay=1e-12
 .model to_analog dac_bridge out_low=0 out_high={{supply}} t_rise=100p t_fall=100p
 
-.save v(pulsep) v(pulsem) v(rst) v(dv) {" ".join(f"v({node})" for node in WORD_NODES)}
+.save v(pulsep) v(pulsem) v(rst) v(dv) {" ".join(f"v({node})" for node in WORD_NODES)}{"" if power_up is None else " v(iref)"}
 .end
 """
 
@@ -62,13 +65,13 @@ def core_bench(environment, conversions, fc_hz=FC_HZ):
     models = corner_header(environment, folder)
     loads = []
 
-    def write_deck(supply):
+    def write_deck(supply, power_up=None):
         # The Verilator shim keeps its last outputs in static memory, and a later circuit would see no
         # event for an output that starts where the old one stopped. A fresh copy loads fresh statics.
         library = folder / f"eadc_ctrl_cosim_{len(loads)}.so"
         shutil.copyfile(COSIM_LIBRARY, library)
         deck = folder / f"core_{len(loads)}.sp"
-        deck.write_text(deck_text(models, environment.netlist, edge_count, fc_hz, supply, library))
+        deck.write_text(deck_text(models, environment.netlist, edge_count, fc_hz, supply, library, power_up))
         loads.append(deck)
         return deck
 

@@ -1,8 +1,9 @@
-"""IREF away from 1 uA with the trim codes held, and the words read with IREF or FC missing."""
+"""IREF away from 1 uA with the trim codes held, or with the neighbouring gain code held, and the words read
+with IREF or FC missing."""
 
 import sys
 
-from . import measure
+from . import measure, trim
 from .convert_bench import LSB_INPUTS_MV, series, wrong
 from .cosim_deck import core_bench
 from .pins import VREF
@@ -39,15 +40,29 @@ def missing_words(bench, environment, iref_a):
     return words
 
 
+def neighbour(codes):
+    """The gain code next to the trim's on the side of its guide, where a mismatch sample's trim may land."""
+    return codes.gtrim + (1 if codes.guide > codes.gtrim else -1)
+
+
 def main():
     environment = Environment.from_signoff()
-    if sys.argv[1:] == ["fc_stopped"]:
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["fc_stopped"], ["neighbour"]):
+        raise SystemExit(f"unknown arguments {arguments}: give fc_stopped or neighbour")
+    if arguments == ["fc_stopped"]:
         bench = core_bench(environment, 12, fc_hz=STOPPED_FC_HZ)
         words = missing_words(bench, environment, IREF_A)
         figures = {}
     else:
-        bench, _, _ = trimmed_bench(environment, 60)
-        figures = {}
+        bench, _, codes = trimmed_bench(environment, 80 if arguments else 60)
+        if arguments == ["neighbour"]:
+            # OTRIM found again at the held code by the trim's own walk
+            gtrim = neighbour(codes)
+            otrim = trim.recheck_offset(bench, gtrim, codes.otrim)
+            bench.set_trim(otrim, gtrim)
+            print(f"# held GTRIM {gtrim} with OTRIM {otrim} in place of the trim's GTRIM {codes.gtrim}")
+        figures = {"otrim_code": bench.codes["otrim"], "gtrim_code": bench.codes["gtrim"]}
         for scale in IREF_STEPS:
             errors, lsb, edge = held_series(bench, environment, scale)
             figures.update({f"code_errors_iref_{label(scale)}": errors, f"lsb_mv_iref_{label(scale)}": lsb,

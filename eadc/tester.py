@@ -21,6 +21,9 @@ SOURCE_RESISTOR = "w=1 l=61"
 TRIM_PINS = [f"ot{bit}" for bit in range(6)] + [f"gt{bit}" for bit in range(4)]
 WORD_NODES = ["sign1", "sign0", "mag3", "mag2", "mag1", "mag0"]
 IREF_A = 1e-6
+# The sink's own compliance: it draws nothing from a pin at 0 V and IREF_A less 1e-4 of it from 0.18 V,
+# the pin's lowest level (ss, -40 C)
+SINK_KNEE_V = 0.02
 
 
 def process_cpu_s():
@@ -70,6 +73,15 @@ class Conversion:
         return max(edges) - self.start_s if edges else None
 
 
+@dataclasses.dataclass(frozen=True)
+class PowerUp:
+    """A transient that starts unpowered: VDD ramps from 0 V at t = 0 to its level at ramp_s, IREF comes from a
+    sink that draws nothing from an unpowered pin, the trim pins follow VDD, and RST_N is released at release_s."""
+
+    ramp_s: float
+    release_s: float
+
+
 def fref_edges(count, short=False):
     """FREF edge times from t = 0 (low). The short plan cuts five half periods to 350 ns, so that
     one FS high half is 700 ns whichever FREF edge the divider started on."""
@@ -115,20 +127,32 @@ cinm vinm 0 1p
 """
 
 
-def sources(edge_count, driver_supply="VDD", held_in_reset=False, fref_drivers=True):
+def sources(edge_count, driver_supply="VDD", held_in_reset=False, fref_drivers=True, power_up=None):
     """Supply, IREF, inputs through their source impedance, trim pins, FREF and RST_N, shared by every deck.
     FREF has a regular plan and one with a short FS high half, and fselect picks one per transient. Without
-    its drivers FREF reaches only a digital input, where an edge's shape means nothing."""
+    its drivers FREF reaches only a digital input, where an edge's shape means nothing. A PowerUp starts
+    the deck unpowered."""
     regular, short = fref_edges(edge_count), fref_edges(edge_count, short=True)
-    trims = "\n".join(f"v{pin} {pin} 0 dc 0" for pin in TRIM_PINS)
+    if power_up is None:
+        supply = "dc {supply}"
+        iref = f"iref IREF 0 dc {IREF_A:.6g}"
+        trims = "\n".join(f"v{pin} {pin} 0 dc 0" for pin in TRIM_PINS)
+        release_s = RELEASE_S
+    else:
+        supply = f"pwl(0 0 {power_up.ramp_s:.9g} {{supply}})"
+        iref = f"biref IREF 0 i = {IREF_A:.6g} * (1 - exp(-max(v(IREF), 0) / {SINK_KNEE_V:g}))"
+        # the tester's level on v<pin>, scaled by VDD as it ramps
+        trims = "\n".join(f"v{pin} {pin}_level 0 dc 0\nb{pin} {pin} 0 v = v({pin}_level) * v(VDD) / {{supply}}"
+                          for pin in TRIM_PINS)
+        release_s = power_up.release_s
     fref = "bfref fref{source} 0 v = {{supply}} * (v(fselect) > 0.5 ? v(fref_short) : v(fref_regular))".format(
         source="_source" if fref_drivers else "")
     if fref_drivers:
         fref += (f"\nxfref1 fref_source 0 0 {driver_supply} {driver_supply} fref_bar sky130_fd_sc_hd__inv_2"
                  f"\nxfref2 fref_bar 0 0 {driver_supply} {driver_supply} fref sky130_fd_sc_hd__inv_2")
-    reset = "dc 0" if held_in_reset else f"pwl(0 0 {RELEASE_S:.9g} 0 {RELEASE_S + 1e-9:.9g} {{supply}})"
-    return f"""vsupply VDD 0 dc {{supply}}
-iref IREF 0 dc {IREF_A:.6g}
+    reset = "dc 0" if held_in_reset else f"pwl(0 0 {release_s:.9g} 0 {release_s + 1e-9:.9g} {{supply}})"
+    return f"""vsupply VDD 0 {supply}
+{iref}
 riref IREF 0 10g
 
 {input_sources()}
@@ -197,14 +221,15 @@ class ConversionBench:
 
     # transients
 
-    def start(self, vdd, temp, short_plan=False, inputs=(pins.VREF, pins.VREF), iref_a=IREF_A):
+    def start(self, vdd, temp, short_plan=False, inputs=(pins.VREF, pins.VREF), iref_a=IREF_A, power_up=None):
         """Begin a transient at this supply and temperature, held in reset until RST_N is released.
         The circuit is read in again for each transient, because d_cosim keeps its logic state across
-        ngspice's reset. The same deck and seed draw the same mismatch sample."""
+        ngspice's reset. The same deck and seed draw the same mismatch sample. A PowerUp starts it unpowered."""
         self.vdd = vdd
         if self.loaded:
             self.session.command("remcirc")
-        self.session.load(self.write_deck(vdd))
+        self.session.load(self.write_deck(vdd) if power_up is None else self.write_deck(vdd, power_up))
+        release_s = RELEASE_S if power_up is None else power_up.release_s
         self.loaded = True
         self.session.command(f"option temp={temp:.6g}")
         self.session.new_transient()
@@ -214,9 +239,9 @@ class ConversionBench:
         self.set_trim(**self.codes)
         self.set_inputs(*inputs)
         self.edges = fref_edges(self.edge_count, short_plan)
-        self._run(RELEASE_S + self.lead_in_s)
+        self._run(release_s + self.lead_in_s)
         falls = measure.crossings(self.time, self.session.vector(self.reset_node), vdd / 2, rising=False)
-        falls = [fall for fall in falls if fall > RELEASE_S]
+        falls = [fall for fall in falls if fall > release_s]
         if not falls:
             raise SimulationError("ramp_rst never fell after RST_N was released")
         self.fs_index = max(index for index, edge in enumerate(self.edges) if edge < falls[-1])
