@@ -533,3 +533,9 @@ carries.
      - minor
      - Later step: the loop starts from a soft start, then takes the step.
      - The closed-loop bench prints the conversions spent in each range. Not built yet.
+   * - R57
+     - The datasheet gave the model's DNL as the converter's, an IREF window holding only at the
+       nominal gain codes, and no wait after power-up.
+     - serious
+     - Datasheet corrected.
+     - Run: reference_neighbour at tt and ff_hot, startup at ss_cold and ff_hot.

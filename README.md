@@ -20,7 +20,7 @@ Two matched ramps start from ground when FS rises and climb at 0.5 V/us. Each ra
 
 ## Results
 
-Every row of the specification is built and met, stretch rows included, and `signoff run signoff/eadc.toml` ends in SIGNOFF PASS with all three planted faults caught. The figures come from the CI run on a clean clone at commit bd3f253 (`bash .ci/run` with an empty HOME, 44 minutes on 8 cores), which runs `signoff run signoff/eadc.toml` with the matched core drawn and C-extracted and the comparators, pulse formers, release and synchroniser as schematics. Rows with samples hold over the 10 fixed mismatch samples of each corner, and the table gives the worst sample. The detail is in doc/datasheet.md.
+Every row of the specification is built and met, stretch rows included, the DNL rows on the core model where the specification binds them, and `signoff run signoff/eadc.toml` ends in SIGNOFF PASS with all three planted faults caught. The model leaves out the comparators' coupling through their shared bias line: with the transistor core's edge times the DNL reaches about half an LSB, so the stretch DNL row fails on transistors at all three processes (doc/datasheet.md, Core model and DNL). The figures come from the CI run on a clean clone at commit bd3f253 (`bash .ci/run` with an empty HOME, 44 minutes on 8 cores), which runs `signoff run signoff/eadc.toml` with the matched core drawn and C-extracted and the comparators, pulse formers, release and synchroniser as schematics. Rows with samples hold over the 10 fixed mismatch samples of each corner, and the table gives the worst sample. The detail is in doc/datasheet.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -32,9 +32,9 @@ Every row of the specification is built and met, stretch rows included, and `sig
 | offset_untrimmed_mv sigma of 10 (stretch) | at most 3 | 1.61 | | | trim |
 | conversion_every_code: code_errors, routed logic | 0 | 0 | | | supply |
 | supply_current: idd_ua, routed logic | at most 40 | 32.76 (14.43 held in reset) | | | supply |
-| dnl, LSB, worst of eight FC phases | at most 0.5 | 0.222 | 0.231 | 0.249 | model |
+| dnl, LSB, worst of eight FC phases, model | at most 0.5 | 0.222 | 0.231 | 0.249 | model |
 | missing_codes | 0 | 0 | 0 | 0 | model |
-| dnl_cold, LSB, at 1.62 V and -40 C (stretch) | at most 0.25 | 0.225 | 0.231 | 0.217 | model |
+| dnl_cold, LSB, at 1.62 V and -40 C (stretch), model; fails with the transistor core's edges | at most 0.25 | 0.225 | 0.231 | 0.217 | model |
 | model_agreement: time_error_ns | at most 2 | 0.524 | | | agree |
 | logic_bench: failures | 0 | 0 | | | logic |
 | logic_reset: unknown_outputs | 0 | 0 | | | logic |
@@ -119,7 +119,7 @@ The pins, their operating conditions and the conversion's timing are in doc/data
 | rtl/, tb/, mk/ | eadc_ctrl, eadc_sync's behavioural view, the real-number core model, their d_cosim wrappers and the model's d_cosim shim, the Icarus testbench and their build rules |
 | flow/ | eadc_ctrl's configuration, constraints and scripts for the stock OpenROAD flow |
 | benches/ | block decks for signoff sim |
-| eadc/ | sizing scripts, the ngspice session driver, measurements, the production trim, the model's runner and the trim, convert, reference, supply, synchroniser, model, agree, logic and flow benches |
+| eadc/ | sizing scripts, the ngspice session driver, measurements, the production trim, the model's runner and the trim, convert, reference, start-up, supply, synchroniser, model, agree, logic and flow benches |
 | signoff/ | eadc.toml (the macro), ramps.toml (the drawn core alone), the locked eadc.limits.toml, the pending list, and blocks/ for block decks run by hand |
 | tests/ | pytest; cases/ holds inputs written here |
 | doc/ | datasheet, design review table, design notes |

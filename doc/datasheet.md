@@ -6,6 +6,8 @@ shuttersupply_eadc converts the difference between the divided buck output (VINP
 
 When FS rises, ramp_rst falls on the same FREF edge and reaches the core through a release delay of one RC between two kit inverters (3.4 ns at ff_hot, 4.6 ns at tt, 7.3 ns at ss_cold), so the sign detector's clear has ended before a pulse former can set. Each comparator trips when its ramp crosses its input, and its pulse former holds the result until the ramps are reset. The XOR of the two pulses is synchronised into the FC domain and gates the 5-bit counter, which holds at 31. The sign detector latches which pulse came first. When FS falls, the ramps are reset at once, without the release delay, and FC is gated off, so the count is frozen. MAG (count bits 4 to 1) and SIGN are registered at the FREF falling edge in the low half, and DV rises at the following FS rising edge. After reset, DV stays low until the first whole conversion has been registered.
 
+After power-up the bias takes some tens of microseconds to settle: the IREF pin is the mirror's gate line, which the supply ramp lifts and only the 1 uA drawn out of the pin brings down. Until it has settled, words with DV set can be wrong, the zero-error word (SIGN 11, MAG 0) among them, so RST_N must stay low, or the words be discarded, for 60 us after VDD reaches its level. After a 1 us supply ramp from 0 V, with IREF from a sink that draws nothing from an unpowered pin and RST_N released 1 us after the ramp, every word at -42.5 mV was the settled one, with its time difference within 0.1 LSB of the settled value, from the conversion that started 53 us (ss_cold) and 55 us (ff_hot) after the ramp (`signoff sim signoff/eadc.toml startup --corner ss_cold,ff_hot` at commit 1781183, run by hand).
+
 | SIGN | Meaning | MAG |
 |---|---|---|
 | 01 | VINP above VINM | count[4:1] |
@@ -24,7 +26,7 @@ When FS rises, ramp_rst falls on the same FREF edge and reaches the core through
 | IREF | input | ramp and comparator bias | 1 uA drawn out of the pin by a high-impedance source (10 Gohm in the benches). The pin sits between 0.18 V (ss, -40 C) and 0.70 V (ff, 85 C), and the source must hold 1 uA over that span (mirror_gain deck). |
 | FREF | input | conversion clock, FS = FREF / 2 | 1 MHz, 50 % duty, from a kit inverter |
 | FC | input | counter clock | 200 MHz, 50 % duty, asynchronous to FREF, running at least through each FS high half |
-| RST_N | input | reset, low active | asserted asynchronously, released in step with FREF |
+| RST_N | input | reset, low active | asserted asynchronously, released in step with FREF; after power-up held low until 60 us after VDD reaches its level, or the words until then discarded (see Operation) |
 | OTRIM[5:0] | input | offset trim, two's complement, -32 to +31 | static after trim |
 | GTRIM[3:0] | input | gain trim, ramp current 0.80 + 0.03 GTRIM uA at IREF = 1 uA | static after trim |
 | SIGN[1:0] | output | sign word, see above | registered on FREF falling in the FS low half |
@@ -95,31 +97,38 @@ The plot shows the core model's transfer at tt at one FC phase (grey) and the wo
 
 ## Core model and DNL
 
-The real-number model of the core (rtl/eadc_model.sv) runs around the real eadc_ctrl in ngspice's d_cosim. Per side it carries the ramp's slope for each gain code, its start pedestal, the comparator's delay after the ramp reaches the input and the change of that delay with input level, the OTRIM offsets, and the release delay. The model bench takes these from block simulations at its own corner (the ramps loaded by their comparators and pulse formers, released through eadc_release, and a comparator's trip per OTRIM code), then sweeps the transfer from -90 to +90 mV in 0.1 mV steps at each of eight FC phases, at the gain code whose slope is nearest 0.5 V/us. DNL is the worst width error of the signed words -14 to +14 against the mean width, over the phases, with a SIGN 11 word counted in the zero code that it borders.
+The real-number model of the core (rtl/eadc_model.sv) runs around the real eadc_ctrl in ngspice's d_cosim. Per side it carries the ramp's slope for each gain code, its start pedestal, the comparator's delay after the ramp reaches the input and the change of that delay with input level, the OTRIM offsets, and the release delay, but not the coupling of the two comparators through their shared PBIAS. The model bench takes these from block simulations at its own corner (the ramps loaded by their comparators and pulse formers, released through eadc_release, and a comparator's trip per OTRIM code), then sweeps the transfer from -90 to +90 mV in 0.1 mV steps at each of eight FC phases, at the gain code whose slope is nearest 0.5 V/us. DNL is the worst width error of the signed words -14 to +14 against the mean width, over the phases, with a SIGN 11 word counted in the zero code that it borders.
+
+On transistors that coupling moves the closing edge of the count with VINP: when the VINP comparator trips some tens of ns before the VINM comparator, PBIAS has not yet recovered, and the VINM comparator answers up to about 0.7 ns earlier than when both trip together. The FC phases that put a counter edge inside that shift give a code one count (half an LSB) wide and a step back of one code, for example near -15 mV at tt, so the DNL there reaches about half an LSB at tt, ss_cold and ff_hot; no code goes missing. These figures come from the transistor core's edge times at trimmed codes run through the eadc_ctrl RTL with the FC phase in 40 steps, which is not one of the project's benches.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| DNL, worst over eight FC phases | 0.222 LSB | 0.231 LSB | 0.249 LSB | 0.5 LSB |
+| DNL on the model, worst over eight FC phases | 0.222 LSB | 0.231 LSB | 0.249 LSB | 0.5 LSB |
 | Missing codes | 0 | 0 | 0 | 0 |
-| DNL at 1.62 V and -40 C with the corner's process | 0.225 LSB | 0.231 LSB | 0.217 LSB | stretch: 0.25 LSB |
+| DNL on the model at 1.62 V and -40 C with the corner's process; fails with the transistor core's edges | 0.225 LSB | 0.231 LSB | 0.217 LSB | stretch: 0.25 LSB |
 | Width of +0 and -0 over the phases | 0.78 to 1.22 LSB | 0.77 to 1.23 LSB | 0.75 to 1.23 LSB | |
 | Model against transistors, pulse time difference at 17 inputs from -80 to +80 mV | 0.52 ns | | | 2 ns |
 
-The +0 and -0 codes are 0.75 to 1.23 LSB wide, as the half-period shift of the count threshold intends, and they set the DNL at every corner. The model's pulse time difference lies within 0.52 ns of the transistor core's at tt (0.26 mV), from the agree bench at GTRIM 7 and OTRIM 0.
+The +0 and -0 codes are 0.75 to 1.23 LSB wide, as the half-period shift of the count threshold intends, and they set the model's DNL at every corner. The model's pulse time difference lies within 0.52 ns of the transistor core's at tt (0.26 mV), from the agree bench at GTRIM 7 and OTRIM 0.
 
 The figures come from the CI run at commit bd3f253 (model and agree benches). The gain code taken is the one whose slope is nearest 0.5 V/us (GTRIM 7, 11 and 3 at tt, ss_cold and ff_hot). doc/model_trim.md records the production trim run on the model over 10 mismatch samples at tt (`make model-trim`): the trim takes 14 to 21 conversions of its 24 and the trimmed offset lies between +0.01 and +0.24 mV, with no missing code. The DNL of the trimmed samples is 0.220 to 0.242 LSB, except sample 2, where one code (+12.5) is 0.49 LSB wide at one FC phase of eight and the DNL reads 0.512 LSB. That sample's other phases stay within 0.23 LSB, and its cause is open in the design notes.
 
 ## IREF and FC
 
-The ramp slopes, and so the LSB, scale with IREF, while the trim is set at one value of it. After the trim IREF may therefore move only as far as the LSB and last-edge rows allow. The reference bench trims each corner's nominal device at 27 C and 1.8 V with 1 uA, holds the codes, and runs the convert series at the corner with IREF at 0.95 and 1.05 uA. Interpolated linearly between the two, IREF must stay within -2.7 % and +6.5 % of its value at trim, over supply and temperature, which covers the source's own accuracy and drift. At -5 % the LSB falls below 4.75 mV at every corner and the +80 mV edge comes 14 ns late at ff_hot.
+The ramp slopes, and so the LSB, scale with IREF, while the trim is set at one value of it. After the trim IREF may therefore move only as far as the LSB and last-edge rows allow. The reference bench trims each corner's nominal device at 27 C and 1.8 V with 1 uA, holds the codes, and runs the convert series at the corner with IREF at 0.95 and 1.05 uA. Its `neighbour` run holds instead the gain code next to the trimmed one on the side of the trim's guide, which the trim also picks for mismatch samples at tt and ff_hot (at ss_cold every sample took GTRIM 10). Interpolated linearly between the two steps, IREF must stay within -2.7 % and +3.7 % of its value at trim, over supply and temperature, which covers the source's own accuracy and drift. The upper end is set by the neighbouring codes: with GTRIM 7 at tt or GTRIM 3 at ff_hot, IREF 5 % high puts the LSB above 5.25 mV, so the nominal codes' upper ends of +6.6 % and more hold only for those codes. At -5 % the LSB falls below 4.75 mV at every corner at the nominal codes, and the +80 mV edge comes 14 ns late at ff_hot.
 
 | IREF after trim | tt | ss_cold | ff_hot |
 |---|---|---|---|
+| GTRIM of the nominal device's trim | 6 | 10 | 2 |
 | 0.95 uA: LSB, last edge at +80 mV | 4.678 mV, 899.9 ns | 4.679 mV, 895.4 ns | 4.638 mV, 914.4 ns |
 | 1.05 uA: LSB, last edge at +80 mV | 5.173 mV, 815.9 ns | 5.172 mV, 812.0 ns | 5.127 mV, 829.7 ns |
 | IREF within | -3.5 % to +6.6 % | -3.5 % to +6.6 % | -2.7 % to +7.5 % |
+| Neighbouring GTRIM, held with OTRIM found again | 7 | | 3 |
+| 0.95 uA: LSB, last edge at +80 mV | 4.808 mV, 876.8 ns | | 4.785 mV, 887.7 ns |
+| 1.05 uA: LSB, last edge at +80 mV | 5.315 mV, 795.1 ns | | 5.290 mV, 805.4 ns |
+| IREF within | -5 % or lower to +3.7 % | | -5 % or lower to +4.2 % |
 
-No word of either series was wrong. A missing IREF and a stopped FC give words with DV set that a controller must not take for a measurement:
+No word of any series was wrong. A missing IREF and a stopped FC give words with DV set that a controller must not take for a measurement:
 
 | Fault, input | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -127,7 +136,7 @@ No word of either series was wrong. A missing IREF and a stopped FC give words w
 | FC stopped (1 kHz), -40 mV | SIGN 10, MAG 0 | SIGN 10, MAG 0 | SIGN 10, MAG 0 |
 | FC stopped (1 kHz), +40 mV | SIGN 01, MAG 0 | SIGN 01, MAG 0 | SIGN 01, MAG 0 |
 
-The over-speed word at tt and ss_cold flags a missing IREF, but at ff_hot the word is that of zero error, and a stopped FC reads as an error of the right sign and magnitude 0. Both clocks and the reference must therefore be monitored outside the macro. The figures come from `signoff sim signoff/eadc.toml reference --corner tt,ss_cold,ff_hot` and `signoff sim signoff/eadc.toml fc_stopped --corner tt,ss_cold,ff_hot` at commit 8adc986, with the schematic comparators and the C-extracted ramp core.
+The over-speed word at tt and ss_cold flags a missing IREF, but at ff_hot the word is that of zero error, and a stopped FC reads as an error of the right sign and magnitude 0. Both clocks and the reference must therefore be monitored outside the macro. The figures come from `signoff sim signoff/eadc.toml reference --corner tt,ss_cold,ff_hot` and `signoff sim signoff/eadc.toml fc_stopped --corner tt,ss_cold,ff_hot` at commit 8adc986, and the neighbouring codes' rows from `signoff sim signoff/eadc.toml reference_neighbour --corner tt,ff_hot` at commit 1781183, with the schematic comparators and the C-extracted ramp core.
 
 ## Window synchroniser
 
