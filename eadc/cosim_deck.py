@@ -8,9 +8,6 @@ from .tester import ROOT, WORD_NODES, ConversionBench, corner_header, level_incl
 COSIM_LIBRARY = ROOT / "build/rtl/eadc_ctrl_cosim.so"
 FC_HZ = 200e6 * (1 + 1 / 1600)   # FC phase steps a quarter period each conversion
 LEVELS = ["eadc_ramps", "eadc_core"]
-# Unpowered, the mirror's series stacks float, and at ff_hot Newton then failed on their inner nodes for
-# minutes per ns. 1 Tohm from each node to ground is 1 pA/V against the 1 uA bias.
-POWER_UP_OPTION = "\n.option rshunt=1e12"
 
 
 def deck_text(models, netlist, edge_count, fc_hz, supply, library, power_up=None):
@@ -19,7 +16,7 @@ def deck_text(models, netlist, edge_count, fc_hz, supply, library, power_up=None
 .include "{netlist}"
 {level_includes(netlist, LEVELS)}
 .param supply={supply:.6g}
-.option temp=27 klu{POWER_UP_OPTION if power_up else ""}
+.option temp=27 klu
 
 {sources(edge_count, fref_drivers=False, power_up=power_up)}
 xcore VDD 0 IREF gt0 gt1 gt2 gt3 ot0 ot1 ot2 ot3 ot4 ot5 vinp vinm rst pulsep pulsem eadc_core

@@ -2,6 +2,7 @@
 supply ramp, and every conversion after it read at one input until the bias has settled."""
 
 import math
+import statistics
 
 from . import measure
 from .pins import VREF
@@ -35,12 +36,6 @@ def settled_from(flags):
     return index if index < len(flags) else None
 
 
-def median(values):
-    ordered = sorted(values)
-    middle = len(ordered) // 2
-    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
-
-
 def main():
     environment = Environment.from_signoff()
     bench, _, codes = trimmed_bench(environment, CONVERSIONS + 8)
@@ -62,7 +57,7 @@ def main():
     tail = dts[-SETTLED_TAIL:]
     if any(math.isnan(dt) for dt in tail):
         raise SystemExit("a conversion near the end of the run lost a comparator edge")
-    settled_dt = median(tail)
+    settled_dt = statistics.median(tail)
     settled_word = words[-1]
     by_dt = settled_from([abs(dt - settled_dt) <= TOLERANCE_S for dt in dts])
     by_word = settled_from([word == settled_word for word in words])

@@ -138,6 +138,7 @@ def sources(edge_count, driver_supply="VDD", held_in_reset=False, fref_drivers=T
         iref = f"iref IREF 0 dc {IREF_A:.6g}"
         trims = "\n".join(f"v{pin} {pin} 0 dc 0" for pin in TRIM_PINS)
         release_s = RELEASE_S
+        options = ""
     else:
         supply = f"pwl(0 0 {power_up.ramp_s:.9g} {{supply}})"
         iref = f"biref IREF 0 i = {IREF_A:.6g} * (1 - exp(-max(v(IREF), 0) / {SINK_KNEE_V:g}))"
@@ -145,6 +146,9 @@ def sources(edge_count, driver_supply="VDD", held_in_reset=False, fref_drivers=T
         trims = "\n".join(f"v{pin} {pin}_level 0 dc 0\nb{pin} {pin} 0 v = v({pin}_level) * v(VDD) / {{supply}}"
                           for pin in TRIM_PINS)
         release_s = power_up.release_s
+        # Unpowered, the mirror's series stacks float, and at ff_hot Newton then failed on their inner nodes
+        # for minutes per ns. 1 Tohm from each node to ground is 1 pA/V against the 1 uA bias.
+        options = "\n.option rshunt=1e12"
     fref = "bfref fref{source} 0 v = {{supply}} * (v(fselect) > 0.5 ? v(fref_short) : v(fref_regular))".format(
         source="_source" if fref_drivers else "")
     if fref_drivers:
@@ -152,7 +156,7 @@ def sources(edge_count, driver_supply="VDD", held_in_reset=False, fref_drivers=T
                  f"\nxfref2 fref_bar 0 0 {driver_supply} {driver_supply} fref sky130_fd_sc_hd__inv_2")
     reset = "dc 0" if held_in_reset else f"pwl(0 0 {release_s:.9g} 0 {release_s + 1e-9:.9g} {{supply}})"
     return f"""vsupply VDD 0 {supply}
-{iref}
+{iref}{options}
 riref IREF 0 10g
 
 {input_sources()}

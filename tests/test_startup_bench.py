@@ -19,11 +19,6 @@ def test_settled_from_takes_the_trailing_run():
     assert startup_bench.settled_from([True, False]) is None
 
 
-def test_median_of_odd_and_even_counts():
-    assert startup_bench.median([3.0, 1.0, 2.0]) == 2.0
-    assert startup_bench.median([4.0, 1.0, 2.0, 3.0]) == 2.5
-
-
 @pytest.mark.parametrize("power_up", [None, PowerUp(1e-6, 2.2e-6)])
 def test_every_pin_that_the_tester_alters_is_a_source(power_up):
     deck = tester.sources(12, power_up=power_up)
