@@ -76,6 +76,7 @@ The budget was 1.0 mV for one comparator and 1.4 mV for two. Over 30 mismatch sa
 - **The second transient of a session started with a dead logic.** ngspice's `reset` does not reinitialise d_cosim, and the Verilator shim keeps its last outputs in static memory, so an output that started where it had stopped gave no event. Each transient now reads the circuit in again with a fresh copy of the library. The same deck and seed draw the same mismatch sample (checked by identical edge times).
 - **Ramp slope drifted 11 % over the first conversions.** The logic's outputs start at 0 at the operating point, so the ramps were not in reset there and sat at VDD with the mirror in triode. Discharging them at t = 0 kicked the IREF gate line, which recovers over tens of us through its large gate area. ramp_rst now leaves the d_cosim wrapper inverted and is driven by a kit inverter, so the operating point holds the ramps in reset.
 - **Pulse formers set a few ns before their comparator.** At ngspice's default reltol of 1e-3 the transient accepted a Newton solution on the other side of the pulse former's latch. reltol = 1e-4 with Gear integration (signoff's `spice.options`) removed it, at about 20 % more run time.
+- **The start-up deck stalled at ff_hot.** Unpowered, the mirror's series stacks float, and at ff_hot Newton failed on their inner nodes for about 7 minutes per 20 ns of transient once the ramps were released with the mirror still off. The power-up stimulus (tester.sources with a PowerUp) now sets rshunt = 1e12, 1 pA/V from each node against the 1 uA bias. At ss_cold, which ran without it too, the settled time difference moved by 0.001 ns and the settle time not at all.
 - **The supply bench never saw a ramp release.** The logic releases the ramps on FC, and the bench held FC low through the lead-in. FC now starts before the first FS rising edge.
 
 - **CI took 372 CPU-minutes against about 200.** Besides the release delay above, every transient of the core benches threw two conversions away after reset: the lead-in ran to 5.2 us and the first conversion measured began at 7.25 us. The first whole conversion after reset (at 3.25 us) differs from the third by 3.4 ps of time difference at tt (0.002 mV), so it is now measured, and a trim code or input changed while a conversion is under way lets that conversion pass unread, as a tester would. FREF reaches the d_cosim logic straight from its source, because the two kit inverters that drove it cost about 40 time points an edge and only the supply bench's kit-cell logic sees an edge's shape. The trim bench went from about 256 to 80 CPU-seconds a sample at tt.
@@ -162,5 +163,6 @@ codes, and the MIM unit then went to 14.94 um (see the ramps' notes above).
 
 - **The ramp-side cascode is still in triode with RAMP at 0 V at ff_hot.** It keeps 66 mV of Vsd against a Vdsat of 223 mV, because it saturates only with the load diode below about 0.50 V there and the 8/6 load sits at 0.66 V. Three ways were tried (an lvt 16/4 load, standard loads from 8/4 to 8/8, the cascodes in the pair's well), and each that saturates it misses either the 1.0 mV offset budget of one comparator or the 60 ns delay (see Comparator above). The pair itself keeps 0.10 V, so the ramp load below the crossing is 70 fF at ff_hot, inside its 80 fF row. A load that sits lower without more gm, for example a larger pair that leaves room in the offset budget for a wider load, has not been tried.
 - **The slowest comparator of 30 mismatch samples takes 61.0 ns at tt and 62.2 ns at ff_hot** (`signoff sim signoff/eadc.toml comp_pair --corner tt,ff_hot --samples 30`), against 56.7 and 57.9 ns for the nominal device in comp_delay, whose row is at most 60 ns. The converter's rows see it through the trim bench's last edges, which stay at most 873.5 ns over its samples.
-- **A missing IREF reads SIGN 11 and MAG 0 at ff_hot,** the word of zero error, where tt and ss_cold give the over-speed word (`signoff sim signoff/eadc.toml reference --corner tt,ss_cold,ff_hot`). The cause has not been traced. The datasheet asks for IREF and both clocks to be monitored outside the macro, and a detector of a missing reference that forces SIGN 00 belongs with the power-down switch at the IREF pin.
+- **A missing IREF reads SIGN 11 and MAG 0 at ff_hot,** the word of zero error, where tt and ss_cold give the over-speed word (`signoff sim signoff/eadc.toml reference --corner tt,ss_cold,ff_hot`). The cause has not been traced. The datasheet asks for IREF and both clocks to be monitored outside the macro, and a detector of a missing reference that forces SIGN 00 belongs with the power-down switch at the IREF pin. With GTRIM 3 held at ff_hot (`reference_neighbour`) the missing IREF read SIGN 01 and MAG 0 in one run and SIGN 11 and MAG 0 in another run of the same deck, so that word is not repeatable.
+- **Words are wrong for about 55 us after power-up.** The IREF pin is the mirror's gate line, which the supply ramp lifts and only the 1 uA out of the pin brings down. After a 1 us ramp the words, with DV set, were the over-speed or zero-error word and then magnitudes too high, and settled within 0.1 LSB from the conversions starting 53 us (ss_cold) and 55 us (ff_hot) after the ramp (`signoff sim signoff/eadc.toml startup --corner ss_cold,ff_hot`). The circuit is unchanged: the datasheet asks for RST_N low for 60 us after VDD is up, and a counted DV hold after wake-up is the later step of review item R52.
 - **One trimmed sample of the model trim has a narrow code at one FC phase.** In doc/model_trim.md sample 2 (OTRIM 4, GTRIM 7) reads word +12.5 only 0.49 LSB wide at phase 0 of 8, so its DNL is 0.512 LSB, while its other seven phases stay within 0.23 LSB and every other sample within 0.242 LSB. With the earlier delay fit of the model the same sample trimmed to OTRIM 7 and gave 0.227 LSB (`signoff sim signoff/eadc.toml model_trim --corner tt --samples 2`, run by hand). A narrow code in the middle of the range at a single phase points at the sweep's timing rather than the converter, but this has not been shown. The dnl row runs the nominal model and is met at every corner.
